@@ -1,0 +1,44 @@
+# eurus-driver
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tables pytest signoff pending test typical polarity crossings clean
+
+all: tables
+
+# sizing tables from sg13_lv sweeps
+tables:
+	$(PYTHON) scripts/gmid_tables.py --corners tt ss_cold ff_cold
+
+# measurement code tests
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+# every signoff configuration, whole
+signoff:
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# figures not yet met and parts not yet built
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: all pytest signoff pending
+
+# the driver's main job at the typical corner
+typical:
+	@for bench in function idle swing settle loop; do \
+		signoff sim signoff/eurus.toml $$bench --corner tt || exit 1; \
+	done
+
+# output-current polarity against PA-PB, with OUT held at VCM
+polarity:
+	signoff sim benches/blocks/core.toml polarity --corner tt
+
+clean:
+	rm -rf build

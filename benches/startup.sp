@@ -1,0 +1,34 @@
+eurus startup
+.param cload=10p
+.include $ROOT/spice/eurus_driver.spice
+
+* supplies and reference ramp from zero in 100 ns
+vdd VDD 0 pwl(0 0 100n {vdd})
+vddo VDDO 0 pwl(0 0 100n {vdd})
+vsso VSSO 0 0
+vref REFSRC 0 pwl(0 0 100n {vdd/2})
+rref REFSRC REF 5
+
+* bias current drawn out of the IBIAS pin
+ibias IBIAS 0 10u
+rbias IBIAS 0 10meg
+
+* input held at the reference through 50 Ohm
+rin REF IN 50
+
+* driver and load
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO eurus_driver
+rload OUT REF 1k
+cload OUT REF {cload}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(vddo) i(vsso) v(xdut.vsn)
+tran 2n 4u 0 5n
+let iq = (i(vsso) - i(vddo)) / 2
+meas tran vsn_final avg v(xdut.vsn) from=3.5u to=4u
+echo vsn_final_v = $&vsn_final
+write startup.raw iq
+.endc
+.end

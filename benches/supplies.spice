@@ -1,0 +1,14 @@
+* eurus bench supplies
+
+* supplies, with VDDO and VSSO apart to read Iq
+vdd VDD 0 {vdd}
+vddo VDDO 0 {vdd}
+vsso VSSO 0 0
+
+* common-mode reference for the VCM pin and the load, 5 Ohm source
+vref REFSRC 0 {vdd/2}
+rref REFSRC REF 5
+
+* bias current drawn out of the IBIAS pin
+ibias IBIAS 0 10u
+rbias IBIAS 0 10meg

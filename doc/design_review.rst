@@ -1,0 +1,104 @@
+Design review
+=============
+
+The architecture was reviewed before any design work, by hand calculation against the requirements
+and the plan, and a second reading of the plan added cases 11 and 12. Each row gives the failing case,
+its severity, the fix that the design carries, and the test or run that covers it. Results are from
+the schematic netlists, by ``signoff sim`` or ``signoff run`` on the commit that added the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - Swing at 1.14 V and function at ss_hot: with A taken as gm_pair / gm_diode the gate moves only
+       A/2 per volt of PA-PB, the idle loop gain is about 21 and the swing error reaches 7 to 12 %.
+     - serious
+     - A is the gain from PA-PB to the gate, gm_pair / (2 gm_diode) = 3, with weak-inversion pairs
+       and sinks beside the diodes.
+     - ``benches/blocks/ea_gain.sp``: A = 3.13 (ea_n) and 2.95 (ea_p) at tt, 3.00 and 2.82 at
+       ss_cold, at most 3.30 at ff_cold. ``loop`` prints the DC return ratio, 46 dB at tt and 41 dB at
+       ss_hot. ``swing`` 2.54 % at ss_hot. Run.
+   * - 2
+     - Swing at ss_hot after fix 1: Mn near triode at Vds = 0.15 V needs 65 to 70 % of the tail
+       steered, an estimated 4 to 6 % error.
+     - serious (residual)
+     - Mn and Mp sized for Vds,sat near 0.15 V at 3 Iq, pairs at gm/ID about 25.
+     - ``swing`` at every corner prints PA-PB and I(VSSO), I(VDDO) at each end: 2.54 % worst
+       (ss_hot), where PA-PB is -59 and +52 mV at the two ends. Run.
+   * - 3
+     - Every corner: GP taken from GN's side of ea_p drives Mp in phase with Mn, and OUT does not move.
+     - serious
+     - GP folds the PB-side diode current, the half opposite to GN's.
+     - ``make polarity``: at tt, PA-PB of -60, 0 and +60 mV gives I(Mn) 614, 150 and 0.15 uA and
+       I(Mp) 0.18, 148 and 613 uA, opposite at all four corners. The planted fault
+       ``gp_from_gn_side`` turns ``function_typ`` to 102 %. Run.
+   * - 4
+     - iq_nominal: a replica half without its own pair device runs its tail at 0.7 V Vsd against
+       0.38 V, and Iq lands near 115 to 120 uA.
+     - serious
+     - The replica half is a full copy of an ea_n half, with a pair device whose gate sits on a copy of
+       the preamplifier output common mode.
+     - ``idle`` prints the tails' Vsd beside Iq: at tt ea_n 0.477 V, replica 0.457 V, Iq 152 uA. Run.
+   * - 5
+     - iq_mc_spread and the model's sigma: a replica diode of Mn/(N K) gives about 10 % of Iq alone,
+       common to both amplifiers, and a model fed only the amplifiers' offsets misses the Monte Carlo.
+     - serious
+     - Only the replica NMOS is scaled (Mn/15), the replica half is full size, and tails and sinks are
+       large current sources.
+     - ``idle`` with 100 samples at ss_cold: sigma/mean 8.1 %. The model's comparison is not built
+       yet and stands in ``signoff/pending``.
+   * - 6
+     - All benches: the load returned into a 100 Ohm VCM source feeds 0.091 (OUT - VCM) back into the
+       reference, a gain of -1.22.
+     - serious
+     - See case 12, which supersedes the plan's separate load return.
+     - ``function`` prints V(VCM) and its ripple (2.9 mV peak to peak at tt). Run.
+   * - 7
+     - ss_cold headroom against ff_cold phase margin: a large preamplifier pair on node X makes a pole
+       near the crossover.
+     - serious
+     - Rin = Rf = 20 kOhm, the pair's n-well on its source, a pair of 32 um by 0.5 um.
+     - ``benches/blocks/preamp_dc.sp``: the X pole is 231 MHz or more at every corner, the preamplifier
+       tail keeps 0.156 V Vsd at ss_cold. ``loop`` at ff_cold with 2 pF: 60.5 deg. Run.
+   * - 8
+     - settle at ss_cold and ss_hot: the Miller capacitor lifts PA and PB during a rising step and
+       pushes the error-amplifier tails toward triode.
+     - serious
+     - Weak-inversion error-amplifier pairs, Cc of 0.8 pF.
+     - ``settle`` prints V(PA)+V(PB) and the least tail Vsd during the steps: at ss_hot the least tail
+       Vsd is 0.29 V. Run.
+   * - 9
+     - Replica-loop phase margin: a Miller capacitor across the loop amplifier leaves a right-half-plane
+       zero below the crossover.
+     - serious
+     - An rppd nulling resistor in series with the Miller capacitor. It is 1/gm of the loop pair at
+       ss_hot, because 2/gm left a return-ratio plateau above one (see the design notes).
+     - ``rloop`` at every corner with 2 and 20 pF: 77.1 deg worst (ff_cold). Run.
+   * - 10
+     - settle at ss_hot: the crossover scales as 1/Cc, and 1.5 pF settles in 160 to 240 ns.
+     - minor
+     - Cc of 0.8 pF.
+     - ``settle``: 117 ns at ss_hot with 0.8 pF. A trial with 1.2 pF settled in 176 ns. Run.
+   * - 11
+     - pm_main at 2 pF: a probe between OUT and FB leaves the Miller loop through Cc, the error
+       amplifiers and the output pair closed, and reports a margin that hides that loop.
+     - serious
+     - Cc ends on its own core port (CC), joined to OUT at the top level. ``loop`` probes between the
+       output drains and OUT, which opens every loop through OUT, as well as between OUT and FB, and
+       reports the lower margin as pm_deg.
+     - ``loop``: the drain probe is the lower one at every corner. With Cc of 0.6 pF it gave 51.1 deg
+       at ff_cold with 20 pF, so Cc is now 0.8 pF and the worst is 55.1 deg. Run.
+   * - 12
+     - The benches separated the load return from VCM, but the specification returns the load to the
+       common-mode reference. With one reference of 100 Ohm the gain is -1.22, and about 30 Ohm
+       already costs 6 %.
+     - serious
+     - Every bench feeds the VCM pin and the load from one VDD/2 node through 5 Ohm, and the README
+       gives 5 Ohm as the largest source impedance of the user's reference.
+     - Every bench of ``signoff/eurus.toml``. Run.

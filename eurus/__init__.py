@@ -1,0 +1,1 @@
+"""eurus-driver measurement code"""

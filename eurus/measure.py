@@ -1,0 +1,125 @@
+"""Settling, loop margin and distortion"""
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    """A waveform from which the figure can't be taken."""
+
+
+def edges(time, stimulus):
+    """Times and signs of the stimulus crossing its mid level."""
+    middle = 0.5 * (np.max(stimulus) + np.min(stimulus))
+    if np.max(stimulus) - np.min(stimulus) <= 0:
+        raise MeasurementError("the stimulus has no edge")
+    above = stimulus > middle
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (middle - stimulus[index]) / (stimulus[index + 1] - stimulus[index])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        found.append((crossing, 1 if above[index + 1] else -1))
+    return found
+
+
+def settle_after(time, signal, start, final, band):
+    """Time from start until signal stays within band of final for good."""
+    window = time >= start
+    outside = np.flatnonzero(np.abs(signal[window] - final) > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    times = time[window]
+    if last == times.size - 1:
+        raise MeasurementError("the signal never settles inside the window")
+    return times[last + 1] - start
+
+
+def step_settling(time, stimulus, response, tolerance=0.01, tail=0.1):
+    """Settling time of every edge: to tolerance of the step, with the final value from each segment's tail."""
+    found = edges(time, stimulus)
+    if not found:
+        raise MeasurementError("the stimulus has no edge")
+    bounds = [edge for edge, _ in found] + [time[-1]]
+    results = []
+    for number, (edge, sign) in enumerate(found):
+        end = bounds[number + 1]
+        before = (time < edge) & (time >= edge - tail * (end - edge))
+        after = (time > end - tail * (end - edge)) & (time <= end)
+        if not before.any() or not after.any():
+            raise MeasurementError(f"edge at {edge:.4g} s has no settled segment around it")
+        initial = np.mean(response[before])
+        final = np.mean(response[after])
+        step = final - initial
+        if abs(step) <= 0:
+            raise MeasurementError(f"edge at {edge:.4g} s moves the response by nothing")
+        segment = (time >= edge) & (time <= end)
+        settling = settle_after(time[segment], response[segment], edge, final, tolerance * abs(step))
+        results.append({"edge": edge, "sign": sign, "step": step, "settle": settling})
+    return results
+
+
+def worst(values, key):
+    """The entry with the largest value of key."""
+    if not values:
+        raise MeasurementError("nothing to pick a worst from")
+    return max(values, key=lambda entry: entry[key])
+
+
+def least(values, key):
+    """The entry with the smallest value of key."""
+    if not values:
+        raise MeasurementError("nothing to pick a worst from")
+    return min(values, key=lambda entry: entry[key])
+
+
+def loop_margin(frequency, return_ratio):
+    """Phase margin, crossover and DC gain of a return ratio that is positive at DC for negative feedback."""
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(return_ratio, dtype=complex)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the frequency axis is not a rising sweep")
+    if ratio[0].real <= 0:
+        raise MeasurementError(f"the return ratio at {frequency[0]:.3g} Hz is {ratio[0]:.3g}: not negative feedback")
+
+    magnitude = np.abs(ratio)
+    if magnitude[0] <= 1:
+        raise MeasurementError("the loop gain is below one at the lowest frequency")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise MeasurementError("the loop gain never falls below one in the sweep")
+    index = below[0]
+
+    # interpolate on log frequency and log magnitude
+    log_f = np.log10(frequency[index - 1:index + 1])
+    log_m = np.log10(magnitude[index - 1:index + 1])
+    fraction = -log_m[0] / (log_m[1] - log_m[0])
+    crossover = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return {
+        "pm_deg": 180.0 + phase_at,
+        "crossover_hz": crossover,
+        "dc_gain_db": 20 * np.log10(magnitude[0]),
+    }
+
+
+def harmonic_dbc(time, signal, fundamental, harmonic=3, periods=4):
+    """Level of one harmonic against the fundamental over the last whole periods."""
+    period = 1.0 / fundamental
+    end = time[-1]
+    start = end - periods * period
+    if start < time[0]:
+        raise MeasurementError("the run is shorter than the periods asked for")
+    samples = 256 * periods
+    grid = start + np.arange(samples) * (periods * period / samples)
+    values = np.interp(grid, time, signal)
+    values = values - np.mean(values)
+
+    def level(order):
+        phasor = np.exp(-2j * np.pi * order * fundamental * (grid - start))
+        return abs(2.0 / samples * np.sum(values * phasor))
+
+    first = level(1)
+    if first <= 0:
+        raise MeasurementError("no fundamental in the signal")
+    return 20 * np.log10(max(level(harmonic), 1e-30) / first)

@@ -1,0 +1,89 @@
+"""Figures from a bench's raw file"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from eurus.measure import MeasurementError, harmonic_dbc, least, loop_margin, settle_after, step_settling, worst
+from eurus.waveform import RawFileError, read_traces
+
+
+def settle(folder):
+    traces = read_traces(folder / "settle.raw", ["time", "v(in)", "v(out)"])
+    results = step_settling(traces["time"], traces["v(in)"], traces["v(out)"])
+    for entry in results:
+        kind = "rise" if entry["sign"] > 0 else "fall"
+        print(f"edge at {entry['edge'] * 1e9:.1f} ns ({kind} at IN): step {entry['step']:.4f} V, "
+              f"settles in {entry['settle'] * 1e9:.2f} ns", file=sys.stderr)
+    return {"settle_ns": worst(results, "settle")["settle"] * 1e9}
+
+
+def loop(folder, filename, probes):
+    names = [f"t_{probe}" for probe in probes]
+    traces = read_traces(folder / filename, ["frequency"] + names)
+    frequency = np.real(traces["frequency"])
+    figures = {}
+    margins = []
+    for probe, name in zip(probes, names):
+        margin = loop_margin(frequency, traces[name])
+        margin["probe"] = probe
+        margins.append(margin)
+        figures[f"pm_{probe}_deg"] = margin["pm_deg"]
+        figures[f"crossover_{probe}_mhz"] = margin["crossover_hz"] / 1e6
+        figures[f"dc_gain_{probe}_db"] = margin["dc_gain_db"]
+    figures["pm_deg"] = least(margins, "pm_deg")["pm_deg"]
+    return figures
+
+
+def startup(folder):
+    traces = read_traces(folder / "startup.raw", ["time", "iq"])
+    time, current = traces["time"], traces["iq"]
+    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
+    final = float(np.mean(current[tail]))
+    if final <= 0:
+        raise MeasurementError(f"final quiescent current {final:.3g} A is not positive")
+    return {"settle_us": settle_after(time, current, time[0], final, 0.01 * final) * 1e6,
+            "iq_final_ua": final * 1e6}
+
+
+def hd3(folder, fundamental):
+    traces = read_traces(folder / "hd3.raw", ["time", "v(out)"])
+    return {"hd3_dbc": harmonic_dbc(traces["time"], traces["v(out)"], fundamental, harmonic=3)}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["settle", "loop", "rloop", "startup", "hd3"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--fundamental", type=float, default=1e6)
+    options = parser.parse_args(arguments)
+    if not options.dir:
+        print("error: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(options.dir)
+
+    try:
+        if options.bench == "settle":
+            figures = settle(folder)
+        elif options.bench == "loop":
+            figures = loop(folder, "loop.raw", ["fb", "out"])
+        elif options.bench == "rloop":
+            figures = loop(folder, "rloop.raw", ["rep"])
+        elif options.bench == "startup":
+            figures = startup(folder)
+        else:
+            figures = hd3(folder, options.fundamental)
+    except (RawFileError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

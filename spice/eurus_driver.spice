@@ -1,0 +1,18 @@
+* eurus driver
+.subckt eurus_driver IN OUT VCM IBIAS VDD VSS VDDO VSSO
+
+* bias and preamplifier
+xbias IBIAS IREF VDD VSS eurus_bias
+xpre IN OUT VCM PA PB IBIAS VDD VSS eurus_preamp
+
+* core, with the Miller capacitor on OUT and the replica loop closed at VSN
+xcore PA PB OUT OUT VCM IREF IBIAS VSN VSN VDD VSS VDDO VSSO eurus_core
+
+* wire load estimates
+Cw_pa PA VSS 20f
+Cw_pb PB VSS 20f
+Cw_ibias IBIAS VSS 30f
+Cw_iref IREF VSS 10f
+Cw_vsn VSN VSS 20f
+Cw_out OUT VSS 30f
+.ends eurus_driver

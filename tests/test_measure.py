@@ -1,0 +1,147 @@
+"""Measurement code tests"""
+
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from eurus.measure import MeasurementError, harmonic_dbc, least, loop_margin, step_settling, worst
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def post(bench, folder, *extra):
+    """Run the post step as a bench does and return its exit code and figures."""
+    run = subprocess.run([sys.executable, "-m", "eurus.post", bench, "--dir", str(folder), *extra],
+                         cwd=ROOT, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return run.returncode, figures, run.stderr
+
+
+def spice(deck, folder):
+    """Simulate a test case deck in folder."""
+    shutil.copy(CASES / deck, folder / deck)
+    run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def two_edges(rise_tau, fall_tau):
+    """An inverting single-pole response to a 0.4 V pulse, with a time constant per edge."""
+    time = np.linspace(0, 2e-6, 40001)
+    stimulus = np.where((time >= 0.5e-6) & (time < 1.25e-6), 0.8, 0.4)
+    response = np.full_like(time, -0.4)
+    rising = (time >= 0.5e-6) & (time < 1.25e-6)
+    response[rising] = -0.4 - 0.4 * (1 - np.exp(-(time[rising] - 0.5e-6) / rise_tau))
+    falling = time >= 1.25e-6
+    start = -0.4 - 0.4 * (1 - np.exp(-0.75e-6 / rise_tau))
+    response[falling] = start + (-0.4 - start) * (1 - np.exp(-(time[falling] - 1.25e-6) / fall_tau))
+    return time, stimulus, response
+
+
+# settling
+
+def test_single_pole_step_through_ngspice(tmp_path):
+    print("simulating a single-pole step, tau 10 ns")
+    spice("single_pole_step.sp", tmp_path)
+    code, figures, _ = post("settle", tmp_path)
+    assert code == 0
+    expected = 10e-9 * math.log(100) * 1e9
+    assert figures["settle_ns"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_worst_edge_in_both_orders(rise_tau, fall_tau):
+    print(f"rise tau {rise_tau * 1e9:.0f} ns, fall tau {fall_tau * 1e9:.0f} ns")
+    results = step_settling(*two_edges(rise_tau, fall_tau))
+    assert len(results) == 2
+    assert results[0]["sign"] == 1 and results[1]["sign"] == -1
+    assert results[0]["step"] < 0 < results[1]["step"]
+    slowest = worst(results, "settle")
+    assert slowest["settle"] == pytest.approx(max(rise_tau, fall_tau) * math.log(100), rel=0.02)
+    assert slowest["sign"] == (1 if rise_tau > fall_tau else -1)
+
+
+def test_response_that_never_settles_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    stimulus = np.where(time >= 0.2e-6, 1.0, 0.0)
+    response = np.where(time >= 0.2e-6, np.sin(2 * np.pi * 20e6 * time), 0.0)
+    with pytest.raises(MeasurementError):
+        step_settling(time, stimulus, response)
+
+
+# loop margin
+
+def test_single_pole_loop_through_ngspice(tmp_path):
+    print("simulating a single-pole loop and a two-pole loop with Tian's probe")
+    spice("single_pole_loop.sp", tmp_path)
+    code, figures, _ = post("loop", tmp_path)
+    assert code == 0
+    crossover = 1e6 * math.sqrt(100 ** 2 - 1)
+    assert figures["crossover_fb_mhz"] == pytest.approx(crossover / 1e6, rel=0.02)
+    assert figures["pm_fb_deg"] == pytest.approx(180 - math.degrees(math.atan(crossover / 1e6)), abs=0.5)
+    assert figures["dc_gain_fb_db"] == pytest.approx(40, abs=0.1)
+    assert figures["pm_out_deg"] == pytest.approx(60.66, abs=0.5)
+    assert figures["pm_deg"] == pytest.approx(figures["pm_out_deg"])
+
+
+def two_pole(frequency, gain, first, second):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def test_two_pole_margin():
+    frequency = np.logspace(2, 10, 801)
+    margin = loop_margin(frequency, two_pole(frequency, 1000, 1e4, 10e6))
+    crossover = margin["crossover_hz"]
+    assert abs(two_pole(crossover, 1000, 1e4, 10e6)) == pytest.approx(1, rel=0.01)
+    expected = 180 - math.degrees(math.atan(crossover / 1e4) + math.atan(crossover / 10e6))
+    assert margin["pm_deg"] == pytest.approx(expected, abs=0.3)
+    assert 45 < margin["pm_deg"] < 60
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(2, 10, 801)
+    with pytest.raises(MeasurementError):
+        loop_margin(frequency, -two_pole(frequency, 1000, 1e4, 10e6))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_lowest_margin_in_both_orders(order):
+    margins = [{"probe": "fb", "pm_deg": 72.0}, {"probe": "out", "pm_deg": 48.0}]
+    ordered = [margins[index] for index in order]
+    assert least(ordered, "pm_deg")["probe"] == "out"
+
+
+# distortion
+
+@pytest.mark.parametrize("third", [0.01, 0.001])
+def test_third_harmonic(third):
+    time = np.linspace(0, 5e-6, 50001)
+    signal = 0.6 + 0.3 * np.sin(2 * np.pi * 1e6 * time) + 0.3 * third * np.sin(2 * np.pi * 3e6 * time + 0.4)
+    assert harmonic_dbc(time, signal, 1e6) == pytest.approx(20 * math.log10(third), abs=0.2)
+
+
+# missing and garbled inputs
+
+@pytest.mark.parametrize("bench", ["settle", "loop", "startup", "hd3"])
+def test_missing_raw_file_fails(tmp_path, bench):
+    code, figures, message = post(bench, tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "no such raw file" in message
+
+
+@pytest.mark.parametrize("bench, name", [("settle", "settle.raw"), ("loop", "loop.raw")])
+def test_garbled_raw_file_fails(tmp_path, bench, name):
+    shutil.copy(CASES / "garbled.raw", tmp_path / name)
+    code, figures, message = post(bench, tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "error:" in message

@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and its fix. Figures are schematic
+simulations from `signoff sim` on the block benches in `benches/blocks/` unless an entry says otherwise.
+
+## Tail currents far off the tail rule
+
+A tail of `w=16u l=1u` in one finger gave 10.4 uA against 8 uA, and a 96 uA tail of `w=192u ng=4` gave
+3.9 uA. The kit's PMOS model loses current in wide fingers. Against a 10 um finger at L = 1 um the
+current density is 0.76 in a 20 um finger and 0.06 in a 40 um finger, and 1.04 to 1.09 in fingers of
+2 to 4 um. A plain check at tt (one finger of 40 um against ten of 4 um, Vsg 0.75 V) gave 84.5 uA
+against 260 uA. Every PMOS now keeps its fingers at 10 um or less, and devices that mirror each other
+share one finger width. NMOS density also depends on finger width (0.69 at 4 um against 1.00 at
+10 um), so an NMOS diode and its copies share a finger width too.
+
+## Preamplifier output common mode at 0.44 V
+
+The preamplifier outputs sat at 0.44 V instead of 0.35 V. The cause was the tail of the previous note,
+which carried 10.4 uA. Fingers of 4 um brought the common mode to 0.351 V at tt.
+
+## IBIAS and VTP on one net
+
+In the low-voltage cascoded reference, VTP is the node where IBIAS leaves the block, but the cell has
+both as ports, and a subcircuit can't tie two ports by name. They are joined by a 1 x 1 um rppd that
+carries no current.
+
+## Bias start-up bench pulled IBIAS below ground
+
+While the supply ramped, an ideal 10 uA sink drove the IBIAS pin far below ground. The start-up bench
+of the bias block now uses a sink with a 50 mV knee. The product benches keep the 10 uA source with
+10 MOhm across it, which the driver's own start-up tolerates.
+
+## Replica loop with 30 degrees of margin
+
+The first replica loop crossed over at 70 MHz with 30 degrees of margin. With a nulling resistor of
+2/gm of the loop amplifier, the return ratio flattens at gm_sink (Rz - 1/gm_a) above the Miller pole,
+and that plateau exceeds one because the sinks' gm is larger than the loop pair's. The resistor is now
+1/gm_a at ss_hot (2.1 kOhm) and the loop tail doubled to 40 uA, which gives 78 to 91 degrees at the
+four corners.
