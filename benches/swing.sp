@@ -18,6 +18,8 @@ cload OUT REF {cload}
 .control
 set num_threads=1
 save v(in) v(out) v(ref) i(vddo) i(vsso) v(xdut.pa) v(xdut.pb)
++ @n.xdut.xcore.xean.xmpa.nsg13_lv_pmos[ids] @n.xdut.xcore.xean.xmpb.nsg13_lv_pmos[ids]
++ @n.xdut.xcore.xeap.xmpa.nsg13_lv_pmos[ids] @n.xdut.xcore.xeap.xmpb.nsg13_lv_pmos[ids]
 tran 5n 10u 0 20n
 
 * settled values at mid, low and high output
@@ -63,5 +65,17 @@ echo mn_low_ua = $&snl
 echo mp_low_ua = $&sol
 echo mn_high_ua = $&snh
 echo mp_high_ua = $&soh
+
+* share of each error-amplifier tail on its PA side
+let share_n = @n.xdut.xcore.xean.xmpa.nsg13_lv_pmos[ids] / (@n.xdut.xcore.xean.xmpa.nsg13_lv_pmos[ids] + @n.xdut.xcore.xean.xmpb.nsg13_lv_pmos[ids])
+let share_p = @n.xdut.xcore.xeap.xmpa.nsg13_lv_pmos[ids] / (@n.xdut.xcore.xeap.xmpa.nsg13_lv_pmos[ids] + @n.xdut.xcore.xeap.xmpb.nsg13_lv_pmos[ids])
+meas tran share_n_low avg share_n from=5.5u to=6u
+meas tran share_n_high avg share_n from=9.5u to=10u
+meas tran share_p_low avg share_p from=5.5u to=6u
+meas tran share_p_high avg share_p from=9.5u to=10u
+echo ea_n_pa_share_low = $&share_n_low
+echo ea_n_pa_share_high = $&share_n_high
+echo ea_p_pa_share_low = $&share_p_low
+echo ea_p_pa_share_high = $&share_p_high
 .endc
 .end

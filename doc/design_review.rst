@@ -21,22 +21,23 @@ the schematic netlists, by ``signoff sim`` or ``signoff run`` on the commit that
      - serious
      - A is the gain from PA-PB to the gate, gm_pair / (2 gm_diode) = 3, with weak-inversion pairs
        and sinks beside the diodes.
-     - ``benches/blocks/ea_gain.sp``: A = 3.13 (ea_n) and 2.95 (ea_p) at tt, 3.00 and 2.82 at
-       ss_cold, at most 3.30 at ff_cold. ``loop`` prints the DC return ratio, 46 dB at tt and 41 dB at
+     - ``benches/blocks/ea_gain.sp``: A = 3.04 (ea_n) and 2.86 (ea_p) at tt, 2.93 and 2.75 at
+       ss_cold, at most 3.18 at ff_cold. ``loop`` prints the DC return ratio, 46 dB at tt and 41 dB at
        ss_hot. ``swing`` 2.54 % at ss_hot. Run.
    * - 2
      - Swing at ss_hot after fix 1: Mn near triode at Vds = 0.15 V needs 65 to 70 % of the tail
        steered, an estimated 4 to 6 % error.
      - serious (residual)
      - Mn and Mp sized for Vds,sat near 0.15 V at 3 Iq, pairs at gm/ID about 25.
-     - ``swing`` at every corner prints PA-PB and I(VSSO), I(VDDO) at each end: 2.54 % worst
-       (ss_hot), where PA-PB is -59 and +52 mV at the two ends. Run.
+     - ``swing`` at every corner prints PA-PB, I(VSSO), I(VDDO) and each tail's share at each end:
+       2.54 % worst (ss_hot), where PA-PB is -59 and +52 mV and 77 % of each tail is steered to
+       one side at the low end. Run.
    * - 3
      - Every corner: GP taken from GN's side of ea_p drives Mp in phase with Mn, and OUT does not move.
      - serious
      - GP folds the PB-side diode current, the half opposite to GN's.
-     - ``make polarity``: at tt, PA-PB of -60, 0 and +60 mV gives I(Mn) 614, 150 and 0.15 uA and
-       I(Mp) 0.18, 148 and 613 uA, opposite at all four corners. The planted fault
+     - ``make polarity``: at tt, PA-PB of -60, 0 and +60 mV gives I(Mn) 599, 150 and 0.15 uA and
+       I(Mp) 0.18, 148 and 596 uA, opposite at all four corners. The planted fault
        ``gp_from_gn_side`` turns ``function_typ`` to 102 %. Run.
    * - 4
      - iq_nominal: a replica half without its own pair device runs its tail at 0.7 V Vsd against

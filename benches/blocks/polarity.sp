@@ -8,8 +8,8 @@ Vddo VDDO 0 {vdd}
 Vsso VSSO 0 0
 
 * tail bias stand-in
-* Split the reference into two 10 um fingers, as the tails are built from 9.6 um fingers.
-XMref VTP VTP VDD VDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* Build the reference from 4 um fingers, as the tails and eurus_bias are.
+XMref VTP VTP VDD VDD sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 Iref VTP 0 10u
 
 * preamp outputs

@@ -18,11 +18,21 @@ share one finger width. NMOS density also depends on finger width (0.69 at 4 um 
 The preamplifier outputs sat at 0.44 V instead of 0.35 V. The cause was the tail of the previous note,
 which carried 10.4 uA. Fingers of 4 um brought the common mode to 0.351 V at tt.
 
-## IBIAS and VTP on one net
+## Operating point lost in a few mismatch samples
 
-In the low-voltage cascoded reference, VTP is the node where IBIAS leaves the block, but the cell has
-both as ports, and a subcircuit can't tie two ports by name. They are joined by a 1 x 1 um rppd that
-carries no current.
+In the low-voltage cascoded reference, the tails' gate line is the node where IBIAS leaves the block.
+The first bias cell had both IBIAS and VTP as ports, joined by a 1 x 1 um rppd that carried no
+current. In 2 of 150 mismatch samples of `idle` the operating point settled on a false solution with
+that resistor at 4e13 V, and the transient stopped with "timestep too small". The short resistor's
+model lets its current saturate at extreme fields, which gives the solver such a solution. The
+resistor is gone. The IBIAS pin is now the gate line, the bias cell's ports are IBIAS, IREF, VDD and
+VSS, and all 150 samples run.
+
+## Error-amplifier tails on other fingers than the reference
+
+The error-amplifier tails were drawn in 9.6 um fingers and the bias reference in 4 um fingers, which
+puts the tails about 3.5 % off the tail rule. The tails of ea_n, ea_p and the replica now use 4 um
+fingers, like the reference.
 
 ## Bias start-up bench pulled IBIAS below ground
 
@@ -37,3 +47,13 @@ The first replica loop crossed over at 70 MHz with 30 degrees of margin. With a 
 and that plateau exceeds one because the sinks' gm is larger than the loop pair's. The resistor is now
 1/gm_a at ss_hot (2.1 kOhm) and the loop tail doubled to 40 uA, which gives 78 to 91 degrees at the
 four corners.
+
+## Main-loop margin of 51 degrees at ff_cold with 20 pF
+
+With Cc of 0.6 pF the probe between the output drains and OUT, which also opens the Miller loop
+through Cc, the error amplifiers and the output pair, gave 51.1 degrees at ff_cold with 20 pF (limit
+50), while the probe between OUT and FB gave 65 degrees. A nulling resistor in series with Cc made it
+worse (47 degrees with 1 kOhm, 27 degrees with 4 kOhm), because it lifts the Miller loop's crossover.
+Cc of 0.8 pF, with the PA capacitor to match, gives 55.1 degrees worst and settles in 117 ns at
+ss_hot. Cc of 1.0 pF gave 50.4 degrees and 147 ns, and 1.2 pF missed both rows. The design target of
+60 degrees is not reached at every corner.
