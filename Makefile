@@ -40,5 +40,12 @@ typical:
 polarity:
 	signoff sim benches/blocks/core.toml polarity --corner tt
 
+# shortest block benches at the crossings of the specification's ranges, outside CI
+crossings:
+	@for bench in bias_dc preamp_dc ea_gain replica_dc idle function; do \
+		signoff sim benches/crossings/crossings.toml $$bench --samples 0 || exit 1; \
+	done
+	signoff sim benches/crossings/crossings.toml loop --samples 0 --at cload=2p,20p
+
 clean:
 	rm -rf build

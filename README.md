@@ -80,6 +80,7 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 | `make test` | builds the sizing tables, runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make tables` | writes the gm/ID tables used for sizing to `build/gmid/` |
 | `make polarity` | sweeps PA-PB with OUT held at VCM and prints the output-device currents |
+| `make crossings` | runs the shortest block benches at the crossings of the specification's ranges (`doc/crossings.md`) |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
@@ -94,4 +95,4 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `scripts/` | the gm/ID sweep |
 | `tests/` | tests of the measurement code, test cases and planted faults |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the crossing results |
