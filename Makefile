@@ -16,19 +16,22 @@ tables:
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# every signoff configuration, whole
+# every signoff configuration, whole, then the pending list whatever the verdict
 signoff:
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 # figures not yet met and parts not yet built
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: all pytest signoff pending
+test: all pytest signoff
 
 # the driver's main job at the typical corner
 typical:

@@ -12,7 +12,6 @@ xdut IN OUT REF IBIAS VDD 0 VDDO VSSO eurus_driver
 rload OUT REF 1k
 cload OUT REF {cload}
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vdd) i(vddo) i(vsso) v(out) v(ref) v(vdd) v(xdut.xpre.src) v(xdut.xcore.xean.common) v(xdut.xcore.xeap.common) v(xdut.xcore.xrep.common)

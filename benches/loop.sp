@@ -31,7 +31,6 @@ iprobe_fb 0 FB dc 0 ac 0
 rload OUT REF 1k
 cload OUT REF {cload}
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(out) v(fb) v(drain) i(vprobe_out) i(vprobe_fb)

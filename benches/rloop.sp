@@ -27,7 +27,6 @@ iprobe 0 VSNI dc 0 ac 0
 rload OUT REF 1k
 cload OUT REF {cload}
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vsn) v(vsni) i(vprobe)

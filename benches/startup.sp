@@ -21,7 +21,6 @@ xdut IN OUT REF IBIAS VDD 0 VDDO VSSO eurus_driver
 rload OUT REF 1k
 cload OUT REF {cload}
 
-.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vddo) i(vsso) v(xdut.vsn)

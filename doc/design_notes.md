@@ -40,6 +40,20 @@ While the supply ramped, an ideal 10 uA sink drove the IBIAS pin far below groun
 of the bias block now uses a sink with a 50 mV knee. The product benches keep the 10 uA source with
 10 MOhm across it, which the driver's own start-up tolerates.
 
+## Error-amplifier gain of 2.82
+
+With the pair at w=128u (16 fingers) A was 2.82 at tt, not 3. The output conductance of the pair and
+of the sink took about 19 % of gm_pair / (2 gm_diode). The pair is now w=192u in 24 fingers at
+0.25 uA/um, which gives A = 3.04 (ea_n) and 2.86 (ea_p) at tt in `ea_gain`.
+
+## Mp carried 176 uA against 150 uA in Mn
+
+At balance Mp ran 17 % above Mn. The uncascoded fold copy sat at 0.78 V against its diode's 0.29 V,
+and an L = 0.5 um NMOS gains about 1 per volt of Vds there. A cascode alone brought the ratio to
+0.80, because Mn itself sits at VCM and runs about 30 % above its diode ratio at tt. The fold is
+cascoded, and the PMOS diode is w=12.8u (0.8 of two Mp fingers), which puts Mp/Mn at 0.96 to 1.03 over
+the four corners.
+
 ## Replica loop with 30 degrees of margin
 
 The first replica loop crossed over at 70 MHz with 30 degrees of margin. With a nulling resistor of
