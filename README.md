@@ -27,7 +27,8 @@ of gain in front of the two error amplifiers supplies the loop gain.
 ## Results
 
 Every row of the specification, from `signoff run signoff/eurus.toml` on the schematic netlists
-(junction areas and estimated wire loads included), run locally on the commit that added this table.
+(junction areas and estimated wire loads included), from the local run of `make test` before this
+version landed.
 CI repeats the run on every landing. The worst value over the corners is given. No row is yet judged
 on an extracted layout, because the core is not drawn.
 
