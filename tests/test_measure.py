@@ -140,7 +140,7 @@ def test_missing_raw_file_fails(tmp_path, bench):
 
 @pytest.mark.parametrize("bench, name", [("settle", "settle.raw"), ("loop", "loop.raw")])
 def test_garbled_raw_file_fails(tmp_path, bench, name):
-    shutil.copy(CASES / "garbled.raw", tmp_path / name)
+    shutil.copy(CASES / "garbled_raw.txt", tmp_path / name)
     code, figures, message = post(bench, tmp_path)
     assert code != 0
     assert figures == {}
