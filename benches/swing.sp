@@ -66,6 +66,8 @@ echo mn_high_ua = $&snh
 echo mp_high_ua = $&soh
 
 * share of each error-amplifier tail on its PA side
+* These probes name schematic devices. An extracted core renumbers its devices, so they must move
+* to labelled nets when the core is drawn, or every swing run will fail.
 let share_n = @n.xdut.xcore.xean.xmpa.nsg13_lv_pmos[ids] / (@n.xdut.xcore.xean.xmpa.nsg13_lv_pmos[ids] + @n.xdut.xcore.xean.xmpb.nsg13_lv_pmos[ids])
 let share_p = @n.xdut.xcore.xeap.xmpa.nsg13_lv_pmos[ids] / (@n.xdut.xcore.xeap.xmpa.nsg13_lv_pmos[ids] + @n.xdut.xcore.xeap.xmpb.nsg13_lv_pmos[ids])
 meas tran share_n_low avg share_n from=5.5u to=6u

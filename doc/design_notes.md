@@ -49,8 +49,8 @@ of the sink took about 19 % of gm_pair / (2 gm_diode). The pair is now w=192u in
 ## Mp carried 176 uA against 150 uA in Mn
 
 At balance Mp ran 17 % above Mn. The uncascoded fold copy sat at 0.78 V against its diode's 0.29 V,
-and an L = 0.5 um NMOS gains about 1 per volt of Vds there. A cascode alone brought the ratio to
-0.80, because Mn itself sits at VCM and runs about 30 % above its diode ratio at tt. The fold is
+and an L = 0.5 um NMOS gains about 1 per volt of Vds there. A cascode alone brought Mp to 0.80 of
+Mn, because Mn itself sits at VCM and runs about 30 % above its diode ratio at tt. The fold is
 cascoded, and the PMOS diode is w=12.8u (0.8 of two Mp fingers), which puts Mp/Mn at 0.96 to 1.03 over
 the four corners.
 
@@ -67,7 +67,7 @@ four corners.
 With Cc of 0.6 pF the probe between the output drains and OUT, which also opens the Miller loop
 through Cc, the error amplifiers and the output pair, gave 51.1 degrees at ff_cold with 20 pF (limit
 50), while the probe between OUT and FB gave 65 degrees. A nulling resistor in series with Cc made it
-worse (47 degrees with 1 kOhm, 27 degrees with 4 kOhm), because it lifts the Miller loop's crossover.
+worse (47 degrees with 1 kOhm, 27 degrees with 4 kOhm), so none is used.
 Cc of 0.8 pF, with the PA capacitor to match, gives 55.1 degrees worst and settles in 117 ns at
 ss_hot. Cc of 1.0 pF gave 50.4 degrees and 147 ns, and 1.2 pF missed both rows. The design target of
 60 degrees is not reached at every corner.
