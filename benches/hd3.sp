@@ -8,7 +8,7 @@ vin INSRC 0 sin({vdd/2} 0.3 1meg)
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
 rload OUT REF 1k
 cload OUT REF {cload}
 

@@ -6,10 +6,15 @@ eurus replica loop
 vin INSRC 0 {vdd/2}
 rin INSRC IN 50
 
+* enables, as the kit's standard-cell transistors
+xinv_en EN PD VDD 0 sg13g2_inv_1
+xinv_enb ENB EN VDD 0 sg13g2_inv_1
+xinv_fol FOLB FOL VDD 0 sg13g2_inv_1
+
 * driver wired from its blocks, with the replica loop opened at VSN
 xbias IBIAS IREF VDD 0 eurus_bias
-xpre IN OUT REF PA PB IBIAS VDD 0 eurus_preamp
-xcore PA PB OUT OUT REF IREF IBIAS VSN VSNI VDD 0 VDDO VSSO eurus_core
+xpre IN OUT REF PA PB IBIAS FOL FOLB VDD 0 eurus_preamp
+xcore PA PB OUT OUT REF IREF IBIAS VSN VSNI EN ENB VDD 0 VDDO VSSO eurus_core
 
 * wire load estimates of the top level
 cw_pa PA 0 20f

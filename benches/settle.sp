@@ -8,7 +8,7 @@ vin INSRC 0 pulse({vdd/2 - 0.2} {vdd/2 + 0.2} 1u 1n 1n 500n 10u)
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
 rload OUT REF 1k
 cload OUT REF {cload}
 

@@ -13,11 +13,17 @@ rref REFSRC REF 5
 ibias IBIAS 0 10u
 rbias IBIAS 0 10meg
 
+* mode pins held low through 50 Ohm
+vpd PDSRC 0 0
+rpd PDSRC PD 50
+vfol FOLSRC 0 0
+rfol FOLSRC FOL 50
+
 * input held at the reference through 50 Ohm
 rin REF IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
 rload OUT REF 1k
 cload OUT REF {cload}
 

@@ -12,3 +12,9 @@ rref REFSRC REF 5
 * bias current drawn out of the IBIAS pin
 ibias IBIAS 0 10u
 rbias IBIAS 0 10meg
+
+* mode pins held low through 50 Ohm
+vpd PDSRC 0 0
+rpd PDSRC PD 50
+vfol FOLSRC 0 0
+rfol FOLSRC FOL 50

@@ -10,7 +10,7 @@ vin INSRC 0 pwl(0 {vmid} 2u {vmid} 3u {vdd - vlow} 6u {vdd - vlow} 7u {vlow} 10u
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
 rload OUT REF 1k
 cload OUT REF {cload}
 

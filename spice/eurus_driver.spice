@@ -1,12 +1,18 @@
 * eurus driver
-.subckt eurus_driver IN OUT VCM IBIAS VDD VSS VDDO VSSO
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.subckt eurus_driver IN OUT VCM IBIAS VDD VSS VDDO VSSO PD FOL
+
+* enables, as the kit's standard-cell transistors
+xinv_en EN PD VDD VSS sg13g2_inv_1
+xinv_enb ENB EN VDD VSS sg13g2_inv_1
+xinv_fol FOLB FOL VDD VSS sg13g2_inv_1
 
 * bias and preamplifier
 xbias IBIAS IREF VDD VSS eurus_bias
-xpre IN OUT VCM PA PB IBIAS VDD VSS eurus_preamp
+xpre IN OUT VCM PA PB IBIAS FOL FOLB VDD VSS eurus_preamp
 
 * core, with the Miller capacitor on OUT and the replica loop closed at VSN
-xcore PA PB OUT OUT VCM IREF IBIAS VSN VSN VDD VSS VDDO VSSO eurus_core
+xcore PA PB OUT OUT VCM IREF IBIAS VSN VSN EN ENB VDD VSS VDDO VSSO eurus_core
 
 * wire load estimates
 Cw_pa PA VSS 20f

@@ -1,6 +1,6 @@
 * eurus preamp
 
-.subckt eurus_preamp IN FB VCM PA PB VTP VDD VSS
+.subckt eurus_preamp IN FB VCM PA PB VTP FOL FOLB VDD VSS
 
 * input and feedback resistors
 XRin IN X VSS rppd w=1u l=76u b=0 $ 20 kOhm, w 1 um for matching

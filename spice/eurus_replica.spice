@@ -1,5 +1,5 @@
 * eurus replica loop
-.subckt eurus_replica VCM IREF VTP VSN VSNI VDD VSS
+.subckt eurus_replica VCM IREF VTP VSN VSNI ENB VDD VSS
 
 * preamp output common-mode copy
 Xcopy_tail bias_gate VTP VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ half of the preamp tail, 4 uA
@@ -21,6 +21,9 @@ Xloop_ref mirror VCM loop_common loop_common sg13_lv_pmos w=192u l=0.5u ng=20 as
 Xloop_sense VSN IREF loop_common loop_common sg13_lv_pmos w=192u l=0.5u ng=20 as=39.36p ad=36.48p ps=219.4u pd=199.6u
 Xmirror_in mirror mirror VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gm/ID 13.4 at tt, 2.5 uA/um
 Xmirror_out VSN mirror VSS VSS sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* power-down clamp
+XMclamp_vsn VSN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ restarts the replica loop from zero
 
 * compensation
 * Hold the nulling resistor near 1/gm of the loop pair rather than above it. The sink's gm exceeds the loop pair's, so any excess leaves a return-ratio plateau of gm_sink times the excess above the crossover.

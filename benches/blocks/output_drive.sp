@@ -25,7 +25,7 @@ Vout OUT 0 {vdd/2}
 * device under test
 Xean PA PB GN VTP VSNI VDDN 0 eurus_ea_n
 Xeap PA PB GP VTP VSNI VDDP 0 eurus_ea_p
-Xout GN GP OUT OUT PA PB VDDO VSSO 0 eurus_output
+Xout GN GP OUT OUT PA PB VDD 0 VDDO VSSO 0 eurus_output
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ Vstep INSRC INMID 0 ac 1
 Rin INSRC IN 50
 Vout OUT 0 {vdd/2}
 
-xpre IN OUT VCM PA PB IBIAS VDDPRE 0 eurus_preamp
+xpre IN OUT VCM PA PB IBIAS 0 VDDPRE VDDPRE 0 eurus_preamp
 
 * error amplifier pair gates on PA and PB, two amplifiers
 XMtail1 s1 IBIAS VDD VDD sg13_lv_pmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u

@@ -15,7 +15,7 @@ Vstep INSRC INMID 0
 Rin INSRC IN 50
 Vout OUT 0 {vdd/2}
 
-xpre IN OUT VCM PA PB IBIAS VDD 0 eurus_preamp
+xpre IN OUT VCM PA PB IBIAS 0 VDD VDD 0 eurus_preamp
 
 .option method=gear reltol=1e-4
 .control
