@@ -16,9 +16,7 @@ cload OUT REF {cload}
 
 .control
 set num_threads=1
-save v(in) v(out) v(ref) i(vddo) i(vsso) v(xdut.pa) v(xdut.pb)
-+ @n.xdut.xcore.xean.xmpa.nsg13_lv_pmos[ids] @n.xdut.xcore.xean.xmpb.nsg13_lv_pmos[ids]
-+ @n.xdut.xcore.xeap.xmpa.nsg13_lv_pmos[ids] @n.xdut.xcore.xeap.xmpb.nsg13_lv_pmos[ids]
+save v(in) v(out) v(ref) i(vddo) i(vsso) v(xdut.pa) v(xdut.pb) v(xdut.xcore.gn) v(xdut.xcore.gp) v(vdd)
 tran 5n 10u 0 20n
 
 * settled values at mid, low and high output
@@ -65,18 +63,15 @@ echo mp_low_ua = $&sol
 echo mn_high_ua = $&snh
 echo mp_high_ua = $&soh
 
-* share of each error-amplifier tail on its PA side
-* These probes name schematic devices. An extracted core renumbers its devices, so they must move
-* to labelled nets when the core is drawn, or every swing run will fail.
-let share_n = @n.xdut.xcore.xean.xmpa.nsg13_lv_pmos[ids] / (@n.xdut.xcore.xean.xmpa.nsg13_lv_pmos[ids] + @n.xdut.xcore.xean.xmpb.nsg13_lv_pmos[ids])
-let share_p = @n.xdut.xcore.xeap.xmpa.nsg13_lv_pmos[ids] / (@n.xdut.xcore.xeap.xmpa.nsg13_lv_pmos[ids] + @n.xdut.xcore.xeap.xmpb.nsg13_lv_pmos[ids])
-meas tran share_n_low avg share_n from=5.5u to=6u
-meas tran share_n_high avg share_n from=9.5u to=10u
-meas tran share_p_low avg share_p from=5.5u to=6u
-meas tran share_p_high avg share_p from=9.5u to=10u
-echo ea_n_pa_share_low = $&share_n_low
-echo ea_n_pa_share_high = $&share_n_high
-echo ea_p_pa_share_low = $&share_p_low
-echo ea_p_pa_share_high = $&share_p_high
+* output-device gates at each end
+meas tran gn_low avg v(xdut.xcore.gn) from=5.5u to=6u
+meas tran gn_high avg v(xdut.xcore.gn) from=9.5u to=10u
+let vsg_p = v(vdd) - v(xdut.xcore.gp)
+meas tran gp_low avg vsg_p from=5.5u to=6u
+meas tran gp_high avg vsg_p from=9.5u to=10u
+echo mn_vgs_low_v = $&gn_low
+echo mn_vgs_high_v = $&gn_high
+echo mp_vsg_low_v = $&gp_low
+echo mp_vsg_high_v = $&gp_high
 .endc
 .end

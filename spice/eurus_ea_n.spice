@@ -11,8 +11,8 @@ XMpa GN PA common common sg13_lv_pmos w=192u l=0.25u ng=24 as=38.88p ad=36.48p p
 XMpb drain_b PB common common sg13_lv_pmos w=192u l=0.25u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u $ gm/ID 24.3 at tt, 26.5 at ss_cold, 0.25 uA/um
 
 * diode loads
-XMda GN GN VSS VSS sg13_lv_nmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ one finger of Mn, gm/ID 20 at 7.7 uA
-XMdb drain_b drain_b VSS VSS sg13_lv_nmos w=6.4u l=0.5u ng=1 as=2.176p ad=2.176p ps=13.48u pd=13.48u $ one finger of Mn, gm/ID 20 at 7.7 uA
+XMda GN GN VSS VSS sg13_lv_nmos w=3.2u l=0.25u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ one finger of Mn, gm/ID 20 at 7.7 uA
+XMdb drain_b drain_b VSS VSS sg13_lv_nmos w=3.2u l=0.25u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ one finger of Mn, gm/ID 20 at 7.7 uA
 
 * sinks
 XMsa GN VSNI VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 40 uA, gm/ID 10.4, WL 32 um2 for matching

@@ -2,8 +2,8 @@
 .subckt eurus_output GN GP OUT CC PA PB EN ENB VDDO VSSO VSS
 
 * output devices
-XMn OUT GN VSSO VSS sg13_lv_nmos w=96u l=0.5u ng=15 as=19.2p ad=19.2p ps=108.4u pd=108.4u $ 15 diode fingers, gm/ID 19 at Iq, Vds,sat 0.15 V at 3 Iq (tt)
-XMp OUT GP VDDO VDDO sg13_lv_pmos w=240u l=0.25u ng=30 as=48p ad=45.6p ps=268u pd=251.4u $ 30 fingers of 8 um, gm/ID 20 at Iq, Vds,sat 0.15 V at 3 Iq (tt)
+XMn OUT GN VSSO VSS sg13_lv_nmos w=48u l=0.25u ng=15 as=9.6p ad=9.6p ps=57.2u pd=57.2u $ 15 diode fingers, L 0.25 um keeps the GN pole above the inner loop's crossover
+XMp OUT GP VDDO VDDO sg13_lv_pmos w=243.2u l=0.25u ng=38 as=48.128p ad=46.208p ps=271.04u pd=257.64u $ 38 fingers of 6.4 um, 19 per PMOS-diode finger
 
 * power-down clamps
 * Both clamps hold gates whose error amplifier is already off, so minimum devices do.
@@ -13,6 +13,7 @@ XMclamp_gp GP EN VDDO VDDO sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 * compensation
 * Cc ends on its own port CC, joined to OUT at the top level, so that a probe can open the Miller loop.
 XCc PB CC cap_cmim w=23u l=23u $ 0.8 pF Miller capacitor, bottom plate on the low-impedance OUT
-XCpa PA VSS cap_cmim w=23u l=23u $ equal load so that PA-PB sees one pole
+XCpa PA VSS cap_cmim w=32u l=32u $ 1.5 pF, sets the main loop's margin at 20 pF
+XCpb PB VSS cap_cmim w=16u l=16u $ 0.4 pF, divides the Miller feedback to lower the inner loop's crossover
 
 .ends eurus_output
