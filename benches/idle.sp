@@ -14,7 +14,7 @@ cload OUT REF {cload}
 
 .control
 set num_threads=1
-save i(vdd) i(vddo) i(vsso) v(out) v(ref) v(vdd) v(xdut.xpre.src) v(xdut.xcore.xean.common) v(xdut.xcore.xeap.common) v(xdut.xcore.xrep.common)
+save i(vdd) i(vddo) i(vsso) v(out) v(ref) v(vdd) v(xdut.xpre.src) v(xdut.xcore.ean_common) v(xdut.xcore.eap_common) v(xdut.xcore.rep_common)
 tran 2n 1.5u
 
 * average the last 500 ns
@@ -36,9 +36,9 @@ echo idd_ua = $&idd
 
 * tail headroom
 meas tran src_pre avg v(xdut.xpre.src) from=1u to=1.5u
-meas tran src_ean avg v(xdut.xcore.xean.common) from=1u to=1.5u
-meas tran src_eap avg v(xdut.xcore.xeap.common) from=1u to=1.5u
-meas tran src_rep avg v(xdut.xcore.xrep.common) from=1u to=1.5u
+meas tran src_ean avg v(xdut.xcore.ean_common) from=1u to=1.5u
+meas tran src_eap avg v(xdut.xcore.eap_common) from=1u to=1.5u
+meas tran src_rep avg v(xdut.xcore.rep_common) from=1u to=1.5u
 meas tran supply avg v(vdd) from=1u to=1.5u
 let vsd_pre = supply - src_pre
 let vsd_ean = supply - src_ean

@@ -12,9 +12,9 @@ xinv_enb ENB EN VDD 0 sg13g2_inv_1
 xinv_fol FOLB FOL VDD 0 sg13g2_inv_1
 
 * driver wired from its blocks, so that the loop can be opened
-xbias IBIAS IREF VDD 0 eurus_bias
-xpre IN FB REF PA PB IBIAS FOL FOLB VDD 0 eurus_preamp
-xcore PA PB DRAIN OUT REF IREF IBIAS VSN VSN EN ENB VDD 0 VDDO VSSO eurus_core
+xbias IBIAS VTP IREF EN ENB VDD 0 eurus_bias
+xpre IN FB REF PA PB VTP FOL FOLB VDD 0 eurus_preamp
+xcore PA PB DRAIN OUT REF IREF VTP VSN VSN EN ENB VDD 0 VDDO VSSO eurus_core
 
 * wire load estimates of the top level
 cw_pa PA 0 20f
@@ -41,12 +41,16 @@ set num_threads=1
 save v(out) v(fb) v(drain) i(vprobe_out) i(vprobe_fb)
 
 * run voltage and current injection at each probe
+* Read the probe between OUT and FB with a stiff reference, because through 5 Ohm the load current
+* feeds back into the preamplifier's reference input, a positive path that this probe leaves closed.
+alter rref resistance=1m
 alter vprobe_fb acmag=1
 ac dec 20 100 2g
 alter vprobe_fb acmag=0
 alter iprobe_fb acmag=1
 ac dec 20 100 2g
 alter iprobe_fb acmag=0
+alter rref resistance=5
 alter vprobe_out acmag=1
 ac dec 20 100 2g
 alter vprobe_out acmag=0

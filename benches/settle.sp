@@ -14,7 +14,7 @@ cload OUT REF {cload}
 
 .control
 set num_threads=1
-save v(in) v(out) v(xdut.pa) v(xdut.pb) v(vdd) v(xdut.xcore.xean.common) v(xdut.xcore.xeap.common)
+save v(in) v(out) v(xdut.pa) v(xdut.pb) v(vdd) v(xdut.xcore.ean_common) v(xdut.xcore.eap_common)
 tran 0.2n 2u 0 0.5n
 
 * preamplifier outputs lifted during the steps
@@ -25,8 +25,8 @@ echo papb_sum_max_v = $&papb_sum_max
 echo papb_sum_idle_v = $&papb_sum_idle
 
 * least error-amplifier tail headroom during the steps
-let vsd_ean = v(vdd) - v(xdut.xcore.xean.common)
-let vsd_eap = v(vdd) - v(xdut.xcore.xeap.common)
+let vsd_ean = v(vdd) - v(xdut.xcore.ean_common)
+let vsd_eap = v(vdd) - v(xdut.xcore.eap_common)
 meas tran vsd_ean_min min vsd_ean from=0.9u to=2u
 meas tran vsd_eap_min min vsd_eap from=0.9u to=2u
 echo ea_n_tail_vsd_min_v = $&vsd_ean_min

@@ -1,5 +1,5 @@
 * eurus error amplifier n
-.subckt eurus_ea_n PA PB GN VTP VSNI VDD VSS
+.subckt eurus_ea_n PA PB GN COMMON VTP VSNI VDD VSS
 
 * tail
 * PMOS fingers stay below about 12 um, because above 15 um per finger the model
@@ -18,7 +18,4 @@ XMdb drain_b drain_b VSS VSS sg13_lv_nmos w=3.2u l=0.25u ng=1 as=1.088p ad=1.088
 XMsa GN VSNI VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 40 uA, gm/ID 10.4, WL 32 um2 for matching
 XMsb drain_b VSNI VSS VSS sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u $ 40 uA, gm/ID 10.4, WL 32 um2 for matching
 
-* wire load estimates
-Cw_common common VSS 6f
-Cw_drain_b drain_b VSS 3f
 .ends eurus_ea_n

@@ -1,5 +1,5 @@
 * eurus error amplifier p
-.subckt eurus_ea_p PA PB GP VTP VSNI VDD VSS
+.subckt eurus_ea_p PA PB GP COMMON VTP VSNI VDD VSS
 
 * tail
 * PMOS fingers stay below about 12 um, because above 15 um per finger the model
@@ -32,11 +32,4 @@ XMbias cascode VTP VDD VDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68
 XMst cascode cascode stack VSS sg13_lv_nmos w=3.2u l=0.25u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ two diode drops, the lower one matching the copy
 XMsl stack stack VSS VSS sg13_lv_nmos w=3.2u l=0.25u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ two diode drops, the lower one matching the copy
 
-* wire load estimates
-Cw_common common VSS 6f
-Cw_drain_a drain_a VSS 3f
-Cw_drain_b drain_b VSS 5f
-Cw_fold fold VSS 2f
-Cw_cascode cascode VSS 3f
-Cw_stack stack VSS 2f
 .ends eurus_ea_p

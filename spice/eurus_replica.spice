@@ -1,5 +1,5 @@
 * eurus replica loop
-.subckt eurus_replica VCM IREF VTP VSN VSNI ENB VDD VSS
+.subckt eurus_replica VCM IREF COMMON VTP VSN VSNI ENB VDD VSS
 
 * preamp output common-mode copy
 * The copy of a preamplifier pair device holds the copy tail at the preamplifier tail's Vsd.
@@ -32,12 +32,4 @@ XMclamp_vsn VSN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 Xmiller null VSN cap_cmim w=73u l=73u $ 8 pF, crossover gm_sink/Cm of 6-12 MHz
 Xnulling null IREF VSS rppd w=1u l=7.8u $ 2.1 kOhm, 1/gm of the loop pair at ss_hot
 
-* wire load estimates
-Cw_bias_gate bias_gate VSS 3f
-Cw_copy_source copy_source VSS 2f
-Cw_common common VSS 6f
-Cw_diode diode VSS 4f
-Cw_loop_common loop_common VSS 4f
-Cw_mirror mirror VSS 3f
-Cw_null null VSS 2f
 .ends eurus_replica

@@ -23,9 +23,9 @@ Vsni VSNI 0 0.45
 Vout OUT 0 {vdd/2}
 
 * device under test
-Xean PA PB GN VTP VSNI VDDN 0 eurus_ea_n
-Xeap PA PB GP VTP VSNI VDDP 0 eurus_ea_p
-Xout GN GP OUT OUT PA PB VDD 0 VDDO VSSO 0 eurus_output
+Xean PA PB GN EAN_COMMON VTP VSNI VDDN 0 eurus_ea_n
+Xeap PA PB GP EAP_COMMON VTP VSNI VDDP 0 eurus_ea_p
+Xout GN GP OUT OUT PA PB VDD 0 VDD VDDO VSSO 0 eurus_output
 
 .control
 set num_threads=1
@@ -48,8 +48,8 @@ meas dc gp_low find v(gp) at=-2m
 meas dc gp_high find v(gp) at=2m
 meas dc in_q find in_ua at=0
 meas dc ip_q find ip_ua at=0
-meas dc common_n find v(xean.common) at=0
-meas dc common_p find v(xeap.common) at=0
+meas dc common_n find v(ean_common) at=0
+meas dc common_p find v(eap_common) at=0
 meas dc idd_n find i(vddn) at=0
 meas dc idd_p find i(vddp) at=0
 meas dc vgn find v(gn) at=0

@@ -23,9 +23,9 @@ Vsni VSNI 0 0.45
 Vout OUT 0 {vdd/2}
 
 * device under test
-Xean PA PB GN VTP VSNI VDDN 0 eurus_ea_n
-Xeap PA PB GP VTP VSNI VDDP 0 eurus_ea_p
-Xout GN GP OUT OUT PA PB VDD 0 VDDO VSSO 0 eurus_output
+Xean PA PB GN EAN_COMMON VTP VSNI VDDN 0 eurus_ea_n
+Xeap PA PB GP EAP_COMMON VTP VSNI VDDP 0 eurus_ea_p
+Xout GN GP OUT OUT PA PB VDD 0 VDD VDDO VSSO 0 eurus_output
 
 .control
 set num_threads=1

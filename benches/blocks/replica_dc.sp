@@ -11,7 +11,7 @@ Rbias ibias 0 10meg
 Xbias ibias iref vdd 0 eurus_bias
 
 * device under test
-Xdut vcm iref ibias vsn vsni vdd_dut 0 eurus_replica
+Xdut vcm iref rep_common ibias vsn vsni 0 vdd_dut 0 eurus_replica
 Vloop vsn vsni 0
 
 * sinks of ea_n and ea_p
@@ -24,7 +24,7 @@ Xsink4 sink_drain vsni 0 0 sg13_lv_nmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vcm) v(iref) v(vsn) v(vdd_dut) v(xdut.common) v(xdut.diode) v(xdut.bias_gate) i(vdut) i(vsink) @n.xdut.xdiode.nsg13_lv_nmos[ids] @n.xdut.xreplica.nsg13_lv_nmos[ids]
+save v(vcm) v(iref) v(vsn) v(vdd_dut) v(rep_common) v(xdut.diode) v(xdut.bias_gate) i(vdut) i(vsink) @n.xdut.xdiode.nsg13_lv_nmos[ids] @n.xdut.xreplica.nsg13_lv_nmos[ids]
 
 * settle from power-on
 tran 10n 6u
@@ -33,7 +33,7 @@ tran 10n 6u
 meas tran iref_v avg v(iref) from=5u to=6u
 meas tran vcm_v avg v(vcm) from=5u to=6u
 meas tran vsn_v avg v(vsn) from=5u to=6u
-meas tran common_v avg v(xdut.common) from=5u to=6u
+meas tran common_v avg v(rep_common) from=5u to=6u
 meas tran diode_v avg v(xdut.diode) from=5u to=6u
 meas tran gate_v avg v(xdut.bias_gate) from=5u to=6u
 meas tran supply_v avg v(vdd_dut) from=5u to=6u

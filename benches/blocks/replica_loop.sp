@@ -11,7 +11,7 @@ Rbias ibias 0 10meg
 Xbias ibias iref vdd 0 eurus_bias
 
 * device under test
-Xdut vcm iref ibias vsn vsni vdd_dut 0 eurus_replica
+Xdut vcm iref rep_common ibias vsn vsni 0 vdd_dut 0 eurus_replica
 
 * loop break, Tian probe
 Vprobe vsni vsn dc 0 ac 1
