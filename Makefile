@@ -4,13 +4,25 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables pytest signoff pending test typical polarity crossings clean
+.PHONY: all tables layout rules layout-png pytest signoff pending test typical polarity crossings clean
 
-all: tables
+all: tables layout
 
 # sizing tables from sg13_lv sweeps
 tables:
 	$(PYTHON) scripts/gmid_tables.py --corners tt ss_cold ff_cold
+
+# the drawn core, from the core's schematic
+layout:
+	$(PYTHON) layout/eurus_core.py --out build/layout/eurus_core.gds
+
+# the project's own measure of LU.b and the wide-metal spacing on the core
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/eurus_core.gds --top eurus_core
+
+# picture of the drawn core for the documents
+layout-png: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python3} scripts/layout_png.py build/layout/eurus_core.gds doc/eurus_core_layout.png
 
 # measurement code tests
 pytest:
@@ -31,7 +43,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: all pytest signoff
+test: all pytest rules signoff
 
 # the driver's main job at the typical corner
 typical:
