@@ -14,7 +14,7 @@ cload OUT REF {cload}
 
 .control
 set num_threads=1
-save i(vdd) i(vddo) i(vsso) v(out) v(ref) v(vdd) v(xdut.xpre.src) v(xdut.xcore.ean_common) v(xdut.xcore.eap_common) v(xdut.xcore.rep_common)
+save i(vdd) i(vddo) i(vsso) v(out) v(ref) v(vdd) v(xdut.xpre.src) v(xdut.xcore.ean_common) v(xdut.xcore.eap_common) v(xdut.xcore.rep_common) v(xdut.pa) v(xdut.pb)
 tran 2n 1.5u
 
 * average the last 500 ns
@@ -48,5 +48,11 @@ echo preamp_tail_vsd_v = $&vsd_pre
 echo ea_n_tail_vsd_v = $&vsd_ean
 echo ea_p_tail_vsd_v = $&vsd_eap
 echo replica_tail_vsd_v = $&vsd_rep
+
+* preamplifier output common mode, which the replica's pair device copies
+meas tran pa_mean avg v(xdut.pa) from=1u to=1.5u
+meas tran pb_mean avg v(xdut.pb) from=1u to=1.5u
+let papb_cm = (pa_mean + pb_mean) / 2
+echo papb_cm_v = $&papb_cm
 .endc
 .end

@@ -2,9 +2,13 @@ Design review
 =============
 
 The architecture was reviewed before any design work, by hand calculation against the requirements
-and the plan, and a second reading of the plan added cases 11 and 12. Each row gives the failing case,
-its severity, the fix that the design carries, and the test or run that covers it. Results are from
-the schematic netlists, by ``signoff sim`` or ``signoff run`` on the commit that added the row.
+and the plan, and a second reading of the plan added cases 11 and 12. The first transistor cut was
+reviewed on the schematic (cases 13 to 18), and the plan for power-down and follower mode by hand
+calculation and short runs of the built blocks (cases 19 to 25). Each row gives the failing case, its
+severity, the fix that the design carries, and the test or run that covers it, with whether that run
+was made. Results are from ``signoff sim`` or ``signoff run`` on the commit that added the row, on the
+schematic netlists for cases 1 to 12 and on the extracted core, with the other blocks as schematics,
+from case 13 on unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -103,3 +107,46 @@ the schematic netlists, by ``signoff sim`` or ``signoff run`` on the commit that
      - Every bench feeds the VCM pin and the load from one VDD/2 node through 5 Ohm, and the README
        gives 5 Ohm as the largest source impedance of the user's reference.
      - Every bench of ``signoff/eurus.toml``. Run.
+   * - 13
+     - pm_main between the swept loads: the inner Miller loop's margin was least inside the range,
+       52.7 deg at ss_cold with 5 pF on the schematic, and 50 to 100 fF of wiring on GN and GP took
+       it to 48.5 to 50.2 deg.
+     - serious
+     - Mn and every copy of its finger at L = 0.25 um and half the width, which moves the GN pole up
+       about four times; 0.4 pF from PB to VSS, which lowers the inner loop's crossover; 1.5 pF on
+       PA. The project row ``pm_main_mc`` holds the margin over 30 mismatch samples at the worst load
+       and corner.
+     - ``loop`` at the four corners over 2 to 20 pF: 63.9 deg worst on the schematic, 60.8 deg on the
+       extracted core, both at ff_cold with 20 pF. ``pm_main_mc``, 30 samples at ff_cold with 20 pF on
+       the extracted core: 57.4 deg worst (sigma 1.4 deg). Run.
+   * - 14
+     - ``loop``'s probe between OUT and FB left the positive path through the 5 Ohm reference closed,
+       so its DC return ratio read 52 dB against a true 38 dB at ss_cold.
+     - serious (bench)
+     - The probe between OUT and FB is read with the reference made stiff (1 mOhm) for its own two
+       injections, and the reference is 5 Ohm again for the probe at the output drains.
+     - ``loop`` at tt: 35.9 dB at both probes (46.0 dB through 5 Ohm before the fix). The figures of
+       cases 1 and 11 that quote this probe are superseded by these. Run.
+   * - 16
+     - ``swing`` read the tail shares from device currents, which the extracted core renumbers.
+     - minor
+     - ``swing`` prints PA-PB, I(VSSO), I(VDDO) and the output-device gate voltages from labelled
+       nets of the core.
+     - ``swing`` at the four corners on the extracted core: 3.14 % worst (ss_hot). Run.
+   * - 17
+     - hd3 (stretch) at -42.3 dBc: at the output ends the off device is fully cut.
+     - minor (stretch row)
+     - A minimum-current floor (source followers on GN, the replica's diode and GP) was tried twice
+       on the schematic and is not kept, because it cost swing and settle margin for at most 2.4 dB.
+     - ``hd3`` at tt: -37.6 dBc without a floor (after case 13), -40.0 dBc with a 2 uA floor (swing
+       4.2 % and settle 140 ns at ss_hot), -37.8 dBc with 1 uA. Run on a scratch copy of the
+       schematic; the row stays missed and is printed.
+   * - 18
+     - The replica's copy of the preamplifier output common mode sat 34 mV high at ss_cold, because
+       its tail ran at 0.73 V Vsd against 0.156 V in the preamplifier.
+     - minor
+     - A copy of a preamplifier pair device, gate at VCM, between the copy tail and the copy load, so
+       that the copy tail runs at the preamplifier tail's Vsd.
+     - ``idle`` prints the tails' Vsd and the PA/PB common mode: at ss_cold the replica tail runs at
+       0.325 V against 0.327 V in the error amplifiers, and Iq is 157.6 uA at ss_cold and 153.3 uA at
+       tt (152 uA before the fix, when the other changes of case 13 were not in). Run.

@@ -161,20 +161,21 @@ ROWS = [
                                                         "xean.XMdb", "xeap.XMdb"]) + [DUMMY])]),
     ("nmos", [(None, [DUMMY] + abba("xean.XMsa", "xean.XMsb", 2) + abba("xeap.XMsa", "xeap.XMsb", 2)
                + ["xrep.Xsink", "xrep.Xsink", DUMMY]),
-              (None, ["xrep.Xmirror_in", "xrep.Xmirror_out", "xout.XMclamp_gn", "xrep.XMclamp_vsn"])]),
+              (None, [DUMMY, "xrep.Xmirror_in", "xrep.Xmirror_out", DUMMY]),
+              (None, ["xout.XMclamp_gn", "xrep.XMclamp_vsn"])]),
     ("pmos", [("VDD", [DUMMY] + spread("xout.XMp", 38, ["xeap.XMdp", "xeap.XMdp"]) + [DUMMY, "xout.XMclamp_gp"])]),
     ("pmos", [("EAN_COMMON", [DUMMY] + abba("xean.XMpa", "xean.XMpb", 24) + [DUMMY]),
               ("REP_COMMON", [DUMMY] + repeat("xrep.Xpair", 24) + [DUMMY])]),
     ("pmos", [("EAP_COMMON", [DUMMY] + abba("xeap.XMpa", "xeap.XMpb", 24) + [DUMMY]),
-              ("xrep.copy_source", repeat("xrep.Xcopy_pair", 4))]),
+              ("xrep.copy_source", [DUMMY] + repeat("xrep.Xcopy_pair", 4) + [DUMMY])]),
     ("pmos", [("xrep.loop_common", [DUMMY] + abba("xrep.Xloop_ref", "xrep.Xloop_sense", 20) + [DUMMY])]),
     ("pmos", [("VDD", [DUMMY] + repeat("xean.XMtail", 48) + [DUMMY])]),
     ("pmos", [("VDD", [DUMMY] + repeat("xeap.XMtail", 48) + [DUMMY])]),
     ("pmos", [("VDD", [DUMMY] + repeat("xrep.Xtail", 24) + repeat("xrep.Xloop_tail", 20)
                + repeat("xrep.Xcopy_tail", 2) + ["xeap.XMbias", DUMMY])]),
-    ("rppd", [(None, ["xrep.Xnulling"] + ["xrep.Xcopy_load"] * 10)]),
+    ("rppd", [(None, ["xrep.Xnulling"] + ["xrep.Xcopy_load"] * 20)]),
 ]
-COPY_LOAD_SEGMENTS = 10
+COPY_LOAD_SEGMENTS = 20
 
 
 # kit cells, made by the kit's PCells in KLayout's Python

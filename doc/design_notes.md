@@ -71,3 +71,52 @@ worse (47 degrees with 1 kOhm, 27 degrees with 4 kOhm), so none is used.
 Cc of 0.8 pF, with the PA capacitor to match, gives 55.1 degrees worst and settles in 117 ns at
 ss_hot. Cc of 1.0 pF gave 50.4 degrees and 147 ns, and 1.2 pF missed both rows. The design target of
 60 degrees is not reached at every corner.
+
+## Phase margin below the 60 degree target inside the load range
+
+With the first cut, the least margin of every loop through OUT was 52.7 degrees (ss_cold, 5 pF) on
+the schematic, and it lay inside the load range, where the inner Miller loop (OUT, Cc, PB, the error
+amplifiers, GN and GP, Mn and Mp) crosses over at 60 to 120 MHz. The pole that limited it was GN:
+Mn's 48 um2 of gate area against the 10 uA diode's gm. Mn and every copy of its finger (the diodes,
+the fold, its cascode stack and the replica) now use L = 0.25 um at half the width, which cuts Mn's
+gate area to 12 um2 and moves the GN pole up by about four times. A 0.4 pF capacitor from PB to VSS
+divides the Miller feedback and lowers the inner loop's crossover, and the PA capacitor grew to 1.5
+pF, which holds the main loop's margin at 20 pF. Mp moved to 38 fingers of 6.4 um so that its PMOS
+diode is two whole fingers. The least margin is now 63.9 degrees on the schematic and 60.8 degrees on
+the extracted core, both at ff_cold with 20 pF (`signoff sim signoff/eurus.toml loop` at the four
+corners). A shorter Mp (L = 0.18 or 0.13 um) raised the GP pole but cost margin at 2 and 3 pF
+(57.5 degrees at ss_cold with L = 0.13 um), so Mp keeps L = 0.25 um. The shorter diodes cost matching:
+iq_mc_spread rose from 7.9 % to 12.1 % at ss_cold.
+
+## Return ratio between OUT and FB read through the reference
+
+`loop` read its probe between OUT and FB with the 5 Ohm reference in place, so the positive path
+through the load current, the reference and the preamplifier's non-inverting input stayed closed and
+inflated the return ratio (46 dB at tt). The probe is now read with the reference made stiff (1 mOhm)
+for its two injections only, and it gives 35.9 dB at tt, equal to the probe at the output drains
+(35.9 dB), which opens every loop through OUT. The figures quoted from the first probe are corrected
+in the design review table.
+
+## Inner nets renamed by the extraction
+
+On the extracted core the tail probes of `idle` and `settle` failed, because the flat netlist names a
+net of a subcircuit `xean_common` where the schematic has `xean.common`. Each error-amplifier and
+replica tail node is now a net of the core (`ean_common`, `eap_common`, `rep_common`), which has one
+name in both netlists.
+
+## Layout rule faults on the first drawing
+
+The kit's n-tap PCell carries a buried n-layer that failed NBL.a in every tap, because the row's own
+n-well holds the tap. The script removes that layer from the tap. Two n-wells of different nets in one
+row stood 1.6 um apart against the 1.8 um of NW.b1, and the gap between groups is now 3.0 um.
+
+## Third harmonic with a minimum current in the off device
+
+At the output ends the off device is cut, so each half-cycle restarts it. Two floors were tried on the
+schematic at tt, each a source follower on GN (and on the replica's diode) and on GP whose gate is two
+diode drops above (below) the rail, so that the device keeps a minimum current. With a 2 uA floor
+reference (30 uA in Mn and Mp at the least), hd3 went from -37.6 to -40.0 dBc, while swing at ss_hot
+went from 3.1 % to 4.2 % and settle at ss_hot from 124 to 140 ns. With a 1 uA reference hd3 was
+-37.8 dBc. Neither floor is kept, because both cost binding rows margin for at most 2.4 dB. Note that
+the first cut gave -42.3 dBc. After the margin repair it gives -37.6 dBc, and -38.6 dBc with the first
+cut's 0.8 pF PA capacitor and no PB capacitor, so most of the loss comes with the shorter Mn and Mp.
