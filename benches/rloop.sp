@@ -12,9 +12,9 @@ xinv_enb ENB EN VDD 0 sg13g2_inv_1
 xinv_fol FOLB FOL VDD 0 sg13g2_inv_1
 
 * driver wired from its blocks, with the replica loop opened at VSN
-xbias IBIAS IREF VDD 0 eurus_bias
-xpre IN OUT REF PA PB IBIAS FOL FOLB VDD 0 eurus_preamp
-xcore PA PB OUT OUT REF IREF IBIAS VSN VSNI EN ENB VDD 0 VDDO VSSO eurus_core
+xbias IBIAS VTP IREF EN ENB VDD 0 eurus_bias
+xpre IN OUT REF PA PB VTP FOL FOLB VDD 0 eurus_preamp
+xcore PA PB OUT OUT REF IREF VTP VSN VSNI EN ENB VDD 0 VDDO VSSO eurus_core
 
 * wire load estimates of the top level
 cw_pa PA 0 20f

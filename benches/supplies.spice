@@ -9,8 +9,9 @@ vsso VSSO 0 0
 vref REFSRC 0 {vdd/2}
 rref REFSRC REF 5
 
-* bias current drawn out of the IBIAS pin
-ibias IBIAS 0 10u
+* bias sink of 10 uA with a 50 mV knee
+* Give the sink a real compliance, because an ideal one pulls the pin far below ground while the supplies ramp.
+bsink IBIAS 0 I = 10u * tanh(max(v(IBIAS), 0) / 0.05)
 rbias IBIAS 0 10meg
 
 * mode pins held low through 50 Ohm

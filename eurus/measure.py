@@ -58,6 +58,22 @@ def step_settling(time, stimulus, response, tolerance=0.01, tail=0.1):
     return results
 
 
+def wake_settling(time, power_down, signals, tolerance=0.01, tail=0.1):
+    """Time from the last fall of power_down until each signal stays within tolerance of its final value, taken from the record's tail."""
+    released = [edge for edge, sign in edges(time, power_down) if sign < 0]
+    if not released:
+        raise MeasurementError("power-down is never released")
+    start = released[-1]
+    settled = time >= time[-1] - tail * (time[-1] - start)
+    results = {}
+    for name, signal in signals.items():
+        final = float(np.mean(signal[settled]))
+        if final == 0:
+            raise MeasurementError(f"{name} settles at zero, so it has no relative band")
+        results[name] = {"final": final, "settle": settle_after(time, signal, start, final, tolerance * abs(final))}
+    return start, results
+
+
 def worst(values, key):
     """The entry with the largest value of key."""
     if not values:

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from eurus.measure import MeasurementError, harmonic_dbc, least, loop_margin, settle_after, step_settling, worst
+from eurus.measure import wake_settling
 from eurus.waveform import RawFileError, read_traces
 
 
@@ -49,6 +50,21 @@ def startup(folder):
             "iq_final_ua": final * 1e6}
 
 
+def wake(folder):
+    traces = read_traces(folder / "wake.raw", ["time", "v(pd)", "iq", "v(out)"])
+    release, results = wake_settling(traces["time"], traces["v(pd)"], {"iq": traces["iq"], "out": traces["v(out)"]})
+    if results["iq"]["final"] <= 0:
+        raise MeasurementError(f"final quiescent current {results['iq']['final']:.3g} A is not positive")
+    for name, entry in results.items():
+        print(f"{name} settles at {entry['final']:.6g} in {entry['settle'] * 1e9:.1f} ns after the release at "
+              f"{release * 1e9:.1f} ns", file=sys.stderr)
+    return {"wake_us": max(entry["settle"] for entry in results.values()) * 1e6,
+            "wake_iq_us": results["iq"]["settle"] * 1e6,
+            "wake_out_us": results["out"]["settle"] * 1e6,
+            "iq_final_ua": results["iq"]["final"] * 1e6,
+            "out_final_v": results["out"]["final"]}
+
+
 def hd3(folder, fundamental):
     traces = read_traces(folder / "hd3.raw", ["time", "v(out)"])
     return {"hd3_dbc": harmonic_dbc(traces["time"], traces["v(out)"], fundamental, harmonic=3)}
@@ -56,7 +72,7 @@ def hd3(folder, fundamental):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["settle", "loop", "rloop", "startup", "hd3"])
+    parser.add_argument("bench", choices=["settle", "loop", "rloop", "startup", "wake", "hd3"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--fundamental", type=float, default=1e6)
     options = parser.parse_args(arguments)
@@ -74,6 +90,8 @@ def main(arguments=None):
             figures = loop(folder, "rloop.raw", ["rep"])
         elif options.bench == "startup":
             figures = startup(folder)
+        elif options.bench == "wake":
+            figures = wake(folder)
         else:
             figures = hd3(folder, options.fundamental)
     except (RawFileError, MeasurementError) as error:

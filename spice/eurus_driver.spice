@@ -8,11 +8,11 @@ xinv_enb ENB EN VDD VSS sg13g2_inv_1
 xinv_fol FOLB FOL VDD VSS sg13g2_inv_1
 
 * bias and preamplifier
-xbias IBIAS IREF VDD VSS eurus_bias
-xpre IN OUT VCM PA PB IBIAS FOL FOLB VDD VSS eurus_preamp
+xbias IBIAS VTP IREF EN ENB VDD VSS eurus_bias
+xpre IN OUT VCM PA PB VTP FOL FOLB VDD VSS eurus_preamp
 
 * core, with the Miller capacitor on OUT and the replica loop closed at VSN
-xcore PA PB OUT OUT VCM IREF IBIAS VSN VSN EN ENB VDD VSS VDDO VSSO eurus_core
+xcore PA PB OUT OUT VCM IREF VTP VSN VSN EN ENB VDD VSS VDDO VSSO eurus_core
 
 * wire load estimates
 Cw_pa PA VSS 20f

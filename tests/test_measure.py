@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from eurus.measure import MeasurementError, harmonic_dbc, least, loop_margin, step_settling, worst
+from eurus.measure import wake_settling
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -145,3 +146,43 @@ def test_garbled_raw_file_fails(tmp_path, bench, name):
     assert code != 0
     assert figures == {}
     assert "error:" in message
+
+
+# wake-up from power-down
+
+def wake_record(iq_tau, out_tau):
+    """PD released at 1 us; Iq starts at four times its final value and OUT 50 mV low."""
+    time = np.linspace(0, 5e-6, 50001)
+    power_down = np.interp(time, [0, 1e-6, 1.001e-6, 5e-6], [1.2, 1.2, 0, 0])
+    after = np.clip(time - 1e-6, 0, None)
+    iq = np.where(time > 1e-6, 150e-6 * (1 + 3 * np.exp(-after / iq_tau)), 0.0)
+    out = np.where(time > 1e-6, 0.6 - 0.05 * np.exp(-after / out_tau), 0.6)
+    return time, power_down, {"iq": iq, "out": out}
+
+
+@pytest.mark.parametrize("iq_tau, out_tau", [(100e-9, 40e-9), (20e-9, 100e-9)])
+def test_wake_known_answer_in_both_orders(iq_tau, out_tau):
+    print(f"Iq tau {iq_tau * 1e9:.0f} ns, OUT tau {out_tau * 1e9:.0f} ns")
+    release, results = wake_settling(*wake_record(iq_tau, out_tau))
+    assert release == pytest.approx(1.0005e-6, rel=1e-4)
+    assert results["iq"]["final"] == pytest.approx(150e-6, rel=1e-3)
+    assert results["iq"]["settle"] == pytest.approx(iq_tau * math.log(300), rel=0.02)
+    assert results["out"]["settle"] == pytest.approx(out_tau * math.log(0.05 / 0.006), rel=0.02)
+    slowest = max(results, key=lambda name: results[name]["settle"])
+    assert slowest == ("iq" if iq_tau > out_tau else "out")
+
+
+def test_wake_without_release_fails():
+    time, power_down, signals = wake_record(100e-9, 40e-9)
+    with pytest.raises(MeasurementError):
+        wake_settling(time, np.where(time < 1e-6, 0.0, 1.2), signals)
+    with pytest.raises(MeasurementError):
+        wake_settling(time, np.full_like(time, 1.2), signals)
+
+
+def test_wake_missing_and_garbled_raw_fail(tmp_path):
+    code, figures, message = post("wake", tmp_path)
+    assert code != 0 and figures == {} and "no such raw file" in message
+    shutil.copy(CASES / "garbled_raw.txt", tmp_path / "wake.raw")
+    code, figures, message = post("wake", tmp_path)
+    assert code != 0 and figures == {} and "error:" in message
