@@ -20,6 +20,7 @@ xcore PA PB DRAIN OUT REF IREF VTP VSN VSN EN ENB VDD 0 VDDO VSSO eurus_core
 cw_pa PA 0 20f
 cw_pb PB 0 20f
 cw_ibias IBIAS 0 30f
+cw_vtp VTP 0 30f
 cw_iref IREF 0 10f
 cw_vsn VSN 0 20f
 cw_out OUT 0 30f

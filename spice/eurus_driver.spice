@@ -18,6 +18,7 @@ xcore PA PB OUT OUT VCM IREF VTP VSN VSN EN ENB VDD VSS VDDO VSSO eurus_core
 Cw_pa PA VSS 20f
 Cw_pb PB VSS 20f
 Cw_ibias IBIAS VSS 30f
+Cw_vtp VTP VSS 30f
 Cw_iref IREF VSS 10f
 Cw_vsn VSN VSS 20f
 Cw_out OUT VSS 30f

@@ -8,18 +8,18 @@ Vtail ntail 0 {vdd/2}
 Vtaillow ntaillow 0 {vdd-0.15}
 Vtailea ntailea 0 {vdd-0.4}
 
-xbias IBIAS IREF VDD 0 eurus_bias
+xbias IBIAS VTP IREF VDD 0 VDD 0 eurus_bias
 
 * tail copies at three Vsd
-XMtail ntail IBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-XMtaillow ntaillow IBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
-XMtailea ntailea IBIAS VDD VDD sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+XMtail ntail VTP VDD VDD sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+XMtaillow ntaillow VTP VDD VDD sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
+XMtailea ntailea VTP VDD VDD sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 op
-let vtp = v(IBIAS)
+let vtp = v(VTP)
 let vcp = v(xbias.VCP)
 let vsd_ref = v(VDD) - v(xbias.nref)
 let iref_mid = i(Vref)*1e6

@@ -8,7 +8,7 @@ Vref IREF 0 pwl(0 0 1u {vdd/2})
 Bbias IBIAS 0 I = 10u*tanh(max(v(IBIAS), 0)/0.05)
 Rbias IBIAS 0 10meg
 
-xbias IBIAS IREF VDD 0 eurus_bias
+xbias IBIAS VTP IREF VDD 0 VDD 0 eurus_bias
 
 .option method=gear reltol=1e-4
 .control

@@ -6,7 +6,7 @@ Vddpre VDDPRE 0 {vdd}
 Ibias IBIAS 0 10u
 Rbias IBIAS 0 10meg
 Vrefload IREF 0 {vdd/2}
-xbias IBIAS IREF VDD 0 eurus_bias
+xbias IBIAS VTP IREF VDD 0 VDD 0 eurus_bias
 
 * common mode, input and output held at VCM
 Vcm VCMSRC 0 {vdd/2}
@@ -16,13 +16,13 @@ Vstep INSRC INMID 0 ac 1
 Rin INSRC IN 50
 Vout OUT 0 {vdd/2}
 
-xpre IN OUT VCM PA PB IBIAS 0 VDDPRE VDDPRE 0 eurus_preamp
+xpre IN OUT VCM PA PB VTP 0 VDDPRE VDDPRE 0 eurus_preamp
 
 * error amplifier pair gates on PA and PB, two amplifiers
-XMtail1 s1 IBIAS VDD VDD sg13_lv_pmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
+XMtail1 s1 VTP VDD VDD sg13_lv_pmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
 XMa1 0 PA s1 s1 sg13_lv_pmos w=128u l=0.25u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 XMb1 0 PB s1 s1 sg13_lv_pmos w=128u l=0.25u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
-XMtail2 s2 IBIAS VDD VDD sg13_lv_pmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
+XMtail2 s2 VTP VDD VDD sg13_lv_pmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u
 XMa2 0 PA s2 s2 sg13_lv_pmos w=128u l=0.25u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 XMb2 0 PB s2 s2 sg13_lv_pmos w=128u l=0.25u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 

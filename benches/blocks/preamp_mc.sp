@@ -5,7 +5,7 @@ Vdd VDD 0 {vdd}
 Ibias IBIAS 0 10u
 Rbias IBIAS 0 10meg
 Vrefload IREF 0 {vdd/2}
-xbias IBIAS IREF VDD 0 eurus_bias
+xbias IBIAS VTP IREF VDD 0 VDD 0 eurus_bias
 
 * common mode, input and output held at VCM
 Vcm VCMSRC 0 {vdd/2}
@@ -15,7 +15,7 @@ Vstep INSRC INMID 0
 Rin INSRC IN 50
 Vout OUT 0 {vdd/2}
 
-xpre IN OUT VCM PA PB IBIAS 0 VDD VDD 0 eurus_preamp
+xpre IN OUT VCM PA PB VTP 0 VDD VDD 0 eurus_preamp
 
 .option method=gear reltol=1e-4
 .control

@@ -8,10 +8,10 @@ Vcm vcm 0 {vdd/2}
 * bias block, fed by the chip's bias current
 Ibias ibias 0 10u
 Rbias ibias 0 10meg
-Xbias ibias iref vdd 0 eurus_bias
+Xbias ibias vtp iref vdd 0 vdd 0 eurus_bias
 
 * device under test
-Xdut vcm iref rep_common ibias vsn vsni 0 vdd_dut 0 eurus_replica
+Xdut vcm iref rep_common vtp vsn vsni 0 vdd_dut 0 eurus_replica
 Vloop vsn vsni 0
 
 * sinks of ea_n and ea_p

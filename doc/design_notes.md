@@ -25,8 +25,9 @@ The first bias cell had both IBIAS and VTP as ports, joined by a 1 x 1 um rppd t
 current. In 2 of 150 mismatch samples of `idle` the operating point settled on a false solution with
 that resistor at 4e13 V, and the transient stopped with "timestep too small". The short resistor's
 model lets its current saturate at extreme fields, which gives the solver such a solution. The
-resistor is gone. The IBIAS pin is now the gate line, the bias cell's ports are IBIAS, IREF, VDD and
-VSS, and all 150 samples run.
+resistor is gone. The bias cell's power-down switch, a 10 um transmission gate that carries the
+reference current, now joins the pin to the gate line VTP, and all 150 samples of `idle` run at tt and
+at ss_cold (`signoff sim signoff/eurus.toml idle --samples 150`, extracted core).
 
 ## Error-amplifier tails on other fingers than the reference
 
@@ -37,8 +38,7 @@ fingers, like the reference.
 ## Bias start-up bench pulled IBIAS below ground
 
 While the supply ramped, an ideal 10 uA sink drove the IBIAS pin far below ground. The start-up bench
-of the bias block now uses a sink with a 50 mV knee. The product benches keep the 10 uA source with
-10 MOhm across it, which the driver's own start-up tolerates.
+of the bias block now uses a sink with a 50 mV knee. The product benches use the same sink.
 
 ## Error-amplifier gain of 2.82
 
@@ -71,6 +71,13 @@ worse (47 degrees with 1 kOhm, 27 degrees with 4 kOhm), so none is used.
 Cc of 0.8 pF, with the PA capacitor to match, gives 55.1 degrees worst and settles in 117 ns at
 ss_hot. Cc of 1.0 pF gave 50.4 degrees and 147 ns, and 1.2 pF missed both rows. The design target of
 60 degrees is not reached at every corner.
+
+## Bench bias sink 15 % high as an NMOS mirror
+
+A kit NMOS mirror (w=20u l=4u, fed with 10 uA) was tried as the benches' bias sink, and Iq rose from
+152 to 175 uA at tt. The mirror ran in weak inversion at Vgs 0.295 V, and with its output at 0.74 V
+against the diode's 0.295 V it carried 11.5 uA. Every bench now draws IBIAS through a 10 uA source
+with a 50 mV knee, as the bias start-up bench does, so IBIAS stays at 10 uA at every corner.
 
 ## Phase margin below the 60 degree target inside the load range
 
