@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables layout rules layout-png pytest signoff pending test typical polarity crossings clean
+.PHONY: all tables layout rules layout-png pytest signoff pending test typical powerdown follower polarity crossings clean
 
 all: tables layout
 
@@ -50,6 +50,19 @@ typical:
 	@for bench in function idle swing settle loop; do \
 		signoff sim signoff/eurus.toml $$bench --corner tt || exit 1; \
 	done
+
+# power-down current, wake-up, toggling and the input sweep with PD asserted
+powerdown:
+	@for bench in pd_current wake pd_toggle pd_sweep; do \
+		signoff sim signoff/eurus.toml $$bench --corner tt || exit 1; \
+	done
+
+# follower gain error, margin and offset
+follower:
+	@for bench in follower fol_loop; do \
+		signoff sim signoff/eurus.toml $$bench --corner tt || exit 1; \
+	done
+	signoff sim signoff/eurus.toml fol_offset --corner tt --samples 50
 
 # output-current polarity against PA-PB, with OUT held at VCM
 polarity:
