@@ -70,10 +70,11 @@ polarity:
 
 # shortest block benches at the crossings of the specification's ranges, outside CI
 crossings:
-	@for bench in bias_dc preamp_dc ea_gain replica_dc idle function; do \
+	@for bench in bias_dc preamp_dc ea_gain replica_dc idle function swing pd_current wake; do \
 		signoff sim benches/crossings/crossings.toml $$bench --samples 0 || exit 1; \
 	done
-	signoff sim benches/crossings/crossings.toml loop --samples 0 --at cload=2p,20p
+	signoff sim benches/crossings/crossings.toml follower --samples 0 --at vdd=1.14
+	signoff sim benches/crossings/crossings.toml loop fol_loop --samples 0 --at cload=2p,5p,20p
 
 clean:
 	rm -rf build

@@ -127,3 +127,42 @@ went from 3.1 % to 4.2 % and settle at ss_hot from 124 to 140 ns. With a 1 uA re
 -37.8 dBc. Neither floor is kept, because both cost binding rows margin for at most 2.4 dB. Note that
 the first cut gave -42.3 dBc. After the margin repair it gives -37.6 dBc, and -38.6 dBc with the first
 cut's 0.8 pF PA capacitor and no PB capacitor, so most of the loss comes with the shorter Mn and Mp.
+
+## Follower fold 23 % above the NMOS tail
+
+In follower mode PA and PB sat at 0.42 to 0.46 V with IN at VDD/2 instead of 0.35 V. The fold
+reference sink ran at 0.72 V of Vds against 0.28 V in the steering diode, and the kit's NMOS at
+L = 2 um gains about 50 % per volt of Vds, so the fold carried 5.1 uA per side against a 4.3 uA tail.
+The tail and the fold reference now sit under NMOS cascodes whose gate is a diode stacked on the
+steering diode, which holds PA and PB at 0.31 to 0.39 V over the input range at every corner.
+
+## Follower gain error of 5.6 % at ss_hot
+
+With IN at 0.15 V the follower missed its chord by 5.64 % at ss_hot. The tail ran 5 % above its idle
+current, PA and PB reached 0.40 V, and the device on the non-inverting side was left with 80 mV of
+Vsd, where its output conductance exceeded the load's. A 4 um spill device beside the pair, gated by
+the same input and switched to VSS in follower mode only, takes about 6 % of the pair current and
+brings the error to 4.84 %. An 8 um spill reached 4.65 % but put PA and PB at 0.29 V at ff_cold. The
+first spill switch was a PMOS to VSS, whose drain cannot fall below about one threshold, so the spill
+device took far less than its share. The switch is an NMOS gated by FOL.
+
+## NMOS pair coupling X to the non-inverting input in inverting mode
+
+With the NMOS tail off, the sources and drains of the NMOS pair floated low and the channels inverted.
+About 115 fF of gate capacitance per device then joined X to the non-inverting gate, whose only path to
+VCM is the 38 kOhm input select at ss_cold, and the main loop's margin fell by 10 degrees at ss_cold.
+In inverting mode the NMOS pair's common source is pulled to VDD and the fold sources are switched
+fully on, which holds the channels in depletion at 12 fF per device. The loss of `pm_fb_deg` is now
+5.4 degrees at ss_cold and 1.6 degrees at ff_cold, and the margin of every loop through OUT (the row)
+moved from 59.0 to 59.6 degrees at ff_cold on the extracted core.
+
+## Kit DRC deck passes N+ areas with a far part and close wide lines
+
+The kit's DRC deck (tables latchup, metal1 and metaln) passed three test layouts that break the rules:
+an N+ strip 1 um from a tie whose far end lies 25 um away, the centre of a 42 um N+ plate 22 um from its
+guard ring, and two 0.5 um Metal4 lines 0.235 um apart. The deck flags an N+ area only when no part of
+it lies within 20 um of a tie, and its wide-line check found no pair between two wide lines. The
+project's own check in `layout/rules.py` flags all three, and the core must pass both. The first form
+of that check, a separation of the layer against its own wide parts, also found no pair between two
+wide lines, because each wide part shields the metal it lies on. It now runs a space check of the
+whole layer and keeps the pairs whose edge lies on a wide part.
