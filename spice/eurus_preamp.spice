@@ -15,15 +15,22 @@ XMsel_in_p PLUS FOLB IN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * tail
 XMtail src VTP VDD VDD sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ 8 uA by the tail rule
 
-* input pair, n-well on the common source
-XMa PA X src src sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ gm/ID 27 at ss_cold, 0.125 uA/um, Vsg 0.415, WL 16 um2 for offset
-XMb PB PLUS src src sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ twin of XMa
+* input pair
+XMa PA X src well sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ gm/ID 27 at ss_cold, 0.125 uA/um, Vsg 0.415, WL 16 um2 for offset
+XMb PB PLUS src well sg13_lv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u $ twin of XMa
+
+* pair n-well, lifted to VDD in follower mode
+* With IN at 0.15 V, ff and 85 C, a well on the common source leaves the PLUS device 78 mV of Vsd against
+* a Vdsat of 134 mV. The lifted well raises the common source by about 0.1 V through the body effect. The
+* well stays on the common source in inverting mode, so the tail keeps its headroom at ss_cold, and the
+* switch and the spill device share it, so the split at IN = VCM holds.
+XMwell_src well FOL src VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um, so the well follows the common source near crossover
+XMwell_vdd well FOLB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries junction leakage only
 
 * spill to VSS in follower mode
-* With IN at 0.15 V the tail runs 5 % above its idle current, PA and PB rise to 0.40 V at ss_hot and the
-* PLUS device is left with 80 mV of Vsd, near triode. The spill device takes about 6 % of the pair
-* current to VSS and gives that device back about 25 mV.
-XMspill spill PLUS src src sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 of 68 um on the tail
+* With IN at 0.15 V the tail runs 5 % above its idle current. The spill device takes about 7 % of the
+* pair current to VSS, which holds PA and PB below 0.40 V at ss_hot.
+XMspill spill PLUS src well sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 of 68 um on the tail
 XMspill_on spill FOL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ NMOS, so the spill drain sits near VSS
 
 * loads
@@ -31,7 +38,7 @@ XRla PA VSS VSS rppd w=1u l=330u b=0 $ 87 kOhm at 4 uA for a 0.35 V common mode
 XRlb PB VSS VSS rppd w=1u l=330u b=0 $ twin of XRla
 
 * current switch
-XMswitch switch_drain switch_gate src src sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ as wide as the pair, so the tail splits evenly at IN = VCM
+XMswitch switch_drain switch_gate src well sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ as wide as the pair, so the tail splits evenly at IN = VCM
 XMswitch_vcm_n switch_gate FOL VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate current only
 XMswitch_vcm_p switch_gate FOLB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same width as the NMOS
 XMswitch_off switch_gate FOL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the switch off in inverting mode

@@ -166,3 +166,16 @@ project's own check in `layout/rules.py` flags all three, and the core must pass
 of that check, a separation of the layer against its own wide parts, also found no pair between two
 wide lines, because each wide part shields the metal it lies on. It now runs a space check of the
 whole layer and keeps the pairs whose edge lies on a wide part.
+
+## Follower gain error of 6.5 % at ff, 1.14 V, 85 C
+
+At the crossing ff_hot_low (`make crossings`, schematic) the follower missed its chord by 6.47 %
+with IN at 0.15 V. The pair's common source sat only 0.27 V above IN, and with PB at 0.34 V the device
+on the non-inverting side had 78 mV of Vsd against a Vdsat of 134 mV. Its output conductance of 16 uS
+exceeded the load's, and the preamplifier's gain at that end fell to about 4.4. In follower mode the
+n-well of the pair, the current switch and the spill device is now lifted to VDD, and in inverting
+mode it stays on the common source, so the tail's headroom at ss_cold is unchanged. The body effect
+raises the common source by 0.10 V, that device keeps 178 mV of Vsd, and the error falls to 4.61 %.
+A 1 um switch from the well to the common source cost 0.13 degrees of main-loop margin at ss_cold, and
+the 4 um switch kept costs 0.06 degrees. With the well lifted the spill device no longer lowers the
+gain error (4.48 % without it), but it holds PA and PB below 0.40 V at ss_hot, so it is kept.
