@@ -127,6 +127,13 @@ from case 13 on unless a row says otherwise.
        injections, and the reference is 5 Ohm again for the probe at the output drains.
      - ``loop`` at tt: 35.9 dB at both probes (46.0 dB through 5 Ohm before the fix). The figures of
        cases 1 and 11 that quote this probe are superseded by these. Run.
+   * - 15
+     - ``startup`` drew IBIAS with an ideal sink, which pulled the pin to -4.5 V while the supplies
+       ramped and gave peaks of over 1 mA in Mn and Mp.
+     - minor (bench realism)
+     - Every bench draws IBIAS through a 10 uA sink with a 50 mV knee. ``startup`` prints the peak Iq.
+     - ``startup`` at the four corners: peak Iq 170 to 428 uA (2.1 to 3.0 mA with the ideal sink),
+       settled in 0.38 to 0.50 us. Run.
    * - 16
      - ``swing`` read the tail shares from device currents, which the extracted core renumbers.
      - minor
@@ -150,3 +157,56 @@ from case 13 on unless a row says otherwise.
      - ``idle`` prints the tails' Vsd and the PA/PB common mode: at ss_cold the replica tail runs at
        0.325 V against 0.327 V in the error amplifiers, and Iq is 157.6 uA at ss_cold and 153.3 uA at
        tt (152 uA before the fix, when the other changes of case 13 were not in). Run.
+   * - 19
+     - Power-down with the chip's bias sink on: the IBIAS pin was the tails' gate line, so pulling that
+       line to VDD would make the sink draw 10 uA from VDD.
+     - serious
+     - A transmission gate of 10 um devices between the pin and the internal gate line VTP, opened in
+       power-down, and a pull-up on VTP alone. The 150-sample ``idle`` run was repeated for false
+       operating points.
+     - ``pd_current`` at the four corners, sink on: 0.033 uA worst (row 1 uA). ``idle`` with 150
+       samples at tt and ss_cold: every sample ran, sigma/mean 0.130 and 0.138. Run.
+   * - 20
+     - Start-up through a clocked sequencer at 1 MHz would put the enable at 4 to 6 us.
+     - serious
+     - EN comes from PD through one kit inverter, with no clock. The sequencer is not built yet and
+       must keep EN = !PD & RST_N combinational.
+     - ``startup`` and ``wake`` without a clock: 0.38 to 0.50 us and 0.58 us worst. The sequencer's
+       own start-up is open in ``signoff/pending``. Run for the inverter only.
+   * - 21
+     - Output clamps held against live error amplifiers would not turn Mp off (405 uA against a
+       clamp's 17 to 28 uA).
+     - serious
+     - One enable turns off the tails (through VTP) and turns on the clamps together, so the clamps
+       only hold gates whose drive is off. They are 0.5 um by 0.13 um devices in the drawn core.
+     - ``pd_sweep``, PD high and IN swept from 0 to VDD: I(VDDO) and I(VSSO) at most 0.013 uA
+       (row 1 uA). ``pd_toggle``: three wakes settle to the same Iq and OUT. Run.
+   * - 22
+     - Power-down with CLK stopped, or 13 to 15 flip-flops clocked at 20 MHz in power-down.
+     - serious
+     - EN acts without a clock. The clock gate belongs to the sequencer, which is not built yet.
+     - Not run: there is no clock in the design yet. Open in ``signoff/pending``.
+   * - 23
+     - Follower at VIN = VDD - 0.15 V, ss_cold: an NMOS pair folded by a plain PMOS mirror keeps only
+       17 to 37 mV of Vds, and the gain error reaches about 13 %.
+     - serious
+     - The NMOS pair folds into PA and PB through PMOS current sources with PMOS cascodes, with a
+       current switch steered by the input common mode and cascoded NMOS mirrors.
+     - ``follower`` at the four corners, 1.14 V: 4.02 % worst (row 6 %), PA/PB common mode
+       0.31 to 0.39 V, total gm within 1.22 times over the range. NMOS pair Vds 0.22 to 0.32 V at
+       VDD - 0.15 V (a scratch DC sweep). Run.
+   * - 24
+     - The standard cells have no transmission gate, and a minimum one built from devices is about
+       300 kOhm at ss_cold.
+     - minor
+     - Input select of 1 um by 0.13 um devices (38 kOhm at ss_cold).
+     - ``function`` and ``loop`` before and after the follower input: function 3.303 to 3.306 % at
+       ss_hot, pm_main 59.0 to 59.6 deg at ff_cold, on the extracted core. Run.
+   * - 25
+     - The NMOS pair adds 40 to 50 fF on node X and costs about 2 deg at ff_cold.
+     - minor
+     - Inside the 60 deg target. With its tail off, the NMOS pair is held in depletion (12 fF per
+       device), because an inverted channel coupled X to the non-inverting input.
+     - ``preamp_dc``: the X pole moved from 231 to 275 MHz to 153 to 174 MHz. ``loop`` at ff_cold:
+       the OUT-to-FB margin fell by 1.6 deg (5.4 deg at ss_cold), and the least margin of every loop
+       through OUT rose by 0.6 deg. ``fol_loop``: 59.1 deg worst (row 50 deg). Run.
