@@ -10,6 +10,7 @@ the core's schematic, so that the layout cannot drift from it. Nothing is extrac
 """
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -202,7 +203,6 @@ for name, cell, parameters in json.loads(sys.argv[2]):
 
 
 def make_pcells(requests, folder):
-    import json
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     result = subprocess.run([python, "-c", PCELL_SCRIPT, str(KIT), json.dumps(requests), str(folder)],
                             capture_output=True, text=True)
@@ -531,8 +531,6 @@ def main(arguments=None):
             draw.box("Metal2.drawing", x - 0.2, row.y + track.y - track.width / 2,
                      track.x1, row.y + track.y + track.width / 2)
             draw.via2(x, row.y + track.y)
-    for device in mims:
-        pass
     for net, levels in spine.items():
         for level in levels:
             if any(abs(level - (row.y + track.y)) < 1e-6 for row in rows for track in

@@ -11,7 +11,7 @@ XMpass_p VTP ENB IBIAS VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21
 XMpullup VTP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 um lifts the gate line to VDD within 50 ns and turns every tail off
 
 * reference diode, cascoded
-* Keep every device on this line in fingers of 4 um. The kit's PMOS model loses current in fingers wider than about 12 um, and the density still moves a few percent between 2 and 10 um.
+* Every tail-rule device uses 4 um fingers (design notes, "Tail currents far off the tail rule").
 XMref nref VTP VDD VDD sg13_lv_pmos w=20u l=1u ng=5 as=4.4p ad=4.4p ps=26.2u pd=26.2u $ tail rule device, gm/ID 15 at ss_cold, 0.5 uA/um, Vsg 0.505
 XMrefc VTP VCP nref VDD sg13_lv_pmos w=40u l=0.5u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u $ 0.25 uA/um, weak inversion for a low Vsd,sat
 

@@ -2,8 +2,7 @@
 .subckt eurus_ea_n PA PB GN COMMON VTP VSNI VDD VSS
 
 * tail
-* PMOS fingers stay below about 12 um, because above 15 um per finger the model
-* loses current steeply and a mirror of unequal fingers is no longer a ratio.
+* Every tail-rule device uses 4 um fingers (design notes, "Tail currents far off the tail rule").
 XMtail common VTP VDD VDD sg13_lv_pmos w=192u l=1u ng=48 as=37.68p ad=36.48p ps=218.8u pd=210.2u $ 96 uA, 4 um fingers as the reference, WL 192 um2 for matching
 
 * input pair

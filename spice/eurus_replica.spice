@@ -8,7 +8,7 @@ Xcopy_pair bias_gate VCM copy_source copy_source sg13_lv_pmos w=32u l=0.5u ng=4 
 Xcopy_load bias_gate VSS VSS rppd w=1u l=330u b=0 $ same as a preamp load, 87 kOhm
 
 * error-amplifier half
-* Keep PMOS fingers at 10 um or less, because the kit's PMOS model loses current in wider fingers. The tail uses the 4 um fingers of the ea_n tail and of the reference, so that the two halves match.
+* Every tail-rule device uses 4 um fingers (design notes, "Tail currents far off the tail rule").
 Xtail common VTP VDD VDD sg13_lv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u $ 48 uA, half of the ea_n tail
 Xpair diode bias_gate common common sg13_lv_pmos w=192u l=0.25u ng=24 as=38.88p ad=36.48p ps=217.7u pd=201.1u $ same as an ea_n pair device, gm/ID 24.3 at tt, 0.25 uA/um
 Xdiode diode diode VSS VSS sg13_lv_nmos w=3.2u l=0.25u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ one finger of Mn, gm/ID 19 at 1.56 uA/um
