@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from eurus.measure import MeasurementError, harmonic_dbc, least, loop_margin, settle_after, step_settling, worst
-from eurus.measure import wake_settling
+from eurus.measure import (MeasurementError, harmonic_dbc, least, loop_margin, settle_after, step_settling,
+                           wake_settling, worst)
 from eurus.waveform import RawFileError, read_traces
 
 
