@@ -117,8 +117,9 @@ from case 13 on unless a row says otherwise.
        PA. The project row ``pm_main_mc`` holds the margin over 30 mismatch samples at the worst load
        and corner.
      - ``loop`` at the four corners over 2 to 20 pF: 63.9 deg worst on the schematic, 60.8 deg on the
-       extracted core, both at ff_cold with 20 pF. ``pm_main_mc``, 30 samples at ff_cold with 20 pF on
-       the extracted core: 57.4 deg worst (sigma 1.4 deg). Run.
+       extracted core, both at ff_cold with 20 pF. With the follower input and the bias switch added
+       (cases 19 and 23): 65.0 deg on the schematic and 59.6 deg on the extracted core, and
+       ``pm_main_mc`` (30 samples at ff_cold with 20 pF, extracted core) 57.7 deg worst. Run.
    * - 14
      - ``loop``'s probe between OUT and FB left the positive path through the 5 Ohm reference closed,
        so its DC return ratio read 52 dB against a true 38 dB at ss_cold.
