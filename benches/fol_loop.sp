@@ -1,6 +1,7 @@
 eurus follower loop
 .param cload=10p
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 .csparam supply={vdd}
 
 * input held at VDD/2 through 50 Ohm

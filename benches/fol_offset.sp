@@ -1,6 +1,7 @@
 eurus follower offset
 .param cload=10p
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 .include $ROOT/spice/eurus_driver.spice
 .csparam supply={vdd}
 

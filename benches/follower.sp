@@ -2,6 +2,7 @@ eurus follower
 .param cload=10p
 .param vlow=0.15
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 .include $ROOT/spice/eurus_driver.spice
 .csparam supply={vdd}
 

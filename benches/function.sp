@@ -1,6 +1,7 @@
 eurus function
 .param cload=10p
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 .include $ROOT/spice/eurus_driver.spice
 
 * 0.6 Vpp 100 kHz sine through 50 Ohm

@@ -1,6 +1,7 @@
 eurus hd3
 .param cload=10p
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 .include $ROOT/spice/eurus_driver.spice
 
 * 0.6 Vpp 1 MHz sine through 50 Ohm

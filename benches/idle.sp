@@ -1,6 +1,7 @@
 eurus idle
 .param cload=10p
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 .include $ROOT/spice/eurus_driver.spice
 
 * input held at the reference through 50 Ohm

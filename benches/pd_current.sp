@@ -1,20 +1,7 @@
 eurus power-down current
 .param cload=10p
+.include $ROOT/benches/supplies.spice
 .include $ROOT/spice/eurus_driver.spice
-
-* supplies, with VDDO and VSSO apart
-vdd VDD 0 {vdd}
-vddo VDDO 0 {vdd}
-vsso VSSO 0 0
-
-* common-mode reference for the VCM pin and the load, 5 Ohm source
-vref REFSRC 0 {vdd/2}
-rref REFSRC REF 5
-
-* bias sink of 10 uA with a 50 mV knee, read through a 0 V source
-vsink IBIAS SINK 0
-bsink SINK 0 I = 10u * tanh(max(v(SINK), 0) / 0.05)
-rbias SINK 0 10meg
 
 * power-down asserted at 1 us with a 1 ns edge, through 50 Ohm
 vpd PDSRC 0 pwl(0 0 1u 0 1.001u {vdd})

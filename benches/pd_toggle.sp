@@ -1,19 +1,7 @@
 eurus power-down toggle
 .param cload=10p
+.include $ROOT/benches/supplies.spice
 .include $ROOT/spice/eurus_driver.spice
-
-* supplies, with VDDO and VSSO apart to read Iq
-vdd VDD 0 {vdd}
-vddo VDDO 0 {vdd}
-vsso VSSO 0 0
-
-* common-mode reference for the VCM pin and the load, 5 Ohm source
-vref REFSRC 0 {vdd/2}
-rref REFSRC REF 5
-
-* bias sink of 10 uA with a 50 mV knee
-bsink IBIAS 0 I = 10u * tanh(max(v(IBIAS), 0) / 0.05)
-rbias IBIAS 0 10meg
 
 * power-down asserted three times, for 1, 2 and 4 us, 1 ns edges through 50 Ohm
 vpd PDSRC 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0

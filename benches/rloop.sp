@@ -1,6 +1,7 @@
 eurus replica loop
 .param cload=10p
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 
 * input held at the reference through 50 Ohm
 vin INSRC 0 {vdd/2}

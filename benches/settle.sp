@@ -1,6 +1,7 @@
 eurus settle
 .param cload=10p
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 .include $ROOT/spice/eurus_driver.spice
 
 * 0.4 V steps at the input, 1 ns edges, through 50 Ohm

@@ -9,13 +9,8 @@ vsso VSSO 0 0
 vref REFSRC 0 {vdd/2}
 rref REFSRC REF 5
 
-* bias sink of 10 uA with a 50 mV knee
+* bias sink of 10 uA with a 50 mV knee, read through a 0 V source
 * Give the sink a real compliance, because an ideal one pulls the pin far below ground while the supplies ramp.
-bsink IBIAS 0 I = 10u * tanh(max(v(IBIAS), 0) / 0.05)
-rbias IBIAS 0 10meg
-
-* mode pins held low through 50 Ohm
-vpd PDSRC 0 0
-rpd PDSRC PD 50
-vfol FOLSRC 0 0
-rfol FOLSRC FOL 50
+vsink IBIAS SINK 0
+bsink SINK 0 I = 10u * tanh(max(v(SINK), 0) / 0.05)
+rbias SINK 0 10meg

@@ -2,6 +2,7 @@ eurus swing
 .param cload=10p
 .param vlow=0.15
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/mode_pins.spice
 .include $ROOT/spice/eurus_driver.spice
 
 * input steps that ask for OUT = 0.15 V, then VDD-0.15 V

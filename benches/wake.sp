@@ -1,19 +1,7 @@
 eurus wake-up
 .param cload=10p
+.include $ROOT/benches/supplies.spice
 .include $ROOT/spice/eurus_driver.spice
-
-* supplies, with VDDO and VSSO apart to read Iq
-vdd VDD 0 {vdd}
-vddo VDDO 0 {vdd}
-vsso VSSO 0 0
-
-* common-mode reference for the VCM pin and the load, 5 Ohm source
-vref REFSRC 0 {vdd/2}
-rref REFSRC REF 5
-
-* bias sink of 10 uA with a 50 mV knee
-bsink IBIAS 0 I = 10u * tanh(max(v(IBIAS), 0) / 0.05)
-rbias IBIAS 0 10meg
 
 * power-down released at 1 us with a 1 ns edge, through 50 Ohm
 vpd PDSRC 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
