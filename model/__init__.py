@@ -1,0 +1,1 @@
+"""eurus-driver quiescent-current model"""

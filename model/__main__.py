@@ -1,0 +1,7 @@
+"""Model bench entry"""
+
+import sys
+
+from model.bench import main
+
+sys.exit(main())

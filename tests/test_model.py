@@ -1,0 +1,223 @@
+"""Quiescent-current model tests"""
+
+import math
+import os
+import pathlib
+import stat
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import equations
+from model.bench import block_noise
+from model.simulation import (SimulationError, corner_header, log_errors, output_fingers, read_figures, read_raw)
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+GAINS = ["mn_ua", "mp_ua", "k_n", "k_p", "iq_balance_ua", "s_n", "s_p", "g_out_s", "a_pre"]
+
+
+# error split of the main loop
+
+def test_split_error_hand_computed():
+    # k_n k_p (Vos_n + Vos_p) / (k_n + k_p) = 40 * 60 * 3 mV / 100
+    assert equations.split_error(40.0, 60.0, 1e-3, 2e-3) == pytest.approx(0.072, rel=1e-12)
+
+
+def test_balance_gives_mn_and_mp_one_current():
+    k_n, k_p, vos_n, vos_p = 40.0, 60.0, 1e-3, 2e-3
+    x = equations.balance_shift(k_n, k_p, vos_n, vos_p)
+    mn = 1 + k_n * vos_n - k_n * x
+    mp = 1 + k_p * vos_p + k_p * x
+    assert mn == pytest.approx(mp, rel=1e-12)
+    assert mn - 1 == pytest.approx(equations.split_error(k_n, k_p, vos_n, vos_p), rel=1e-12)
+
+
+def test_amplifier_error_in_square_law():
+    # gm/ID = 2/Vov, so A Vos (gm/ID) = 2 A Vos / Vov: 2 * 3 * 2.5 mV / 0.1 V
+    assert equations.amplifier_error(3.0, 2 / 0.1, 2.5e-3) == pytest.approx(0.15, rel=1e-12)
+
+
+def test_unsplit_spread_is_the_specification_bound():
+    # 2 sqrt2 A sigmaVos / Vov with A = 3.5, 2.5 mV and 0.1 V is just under 25 %
+    k = equations.device_gain(3.5, 2 / 0.1)
+    assert equations.unsplit_spread(k, k, 2.5e-3, 2.5e-3) == pytest.approx(2 * math.sqrt(2) * 3.5 * 2.5e-3 / 0.1)
+    assert equations.unsplit_spread(k, k, 2.5e-3, 2.5e-3) == pytest.approx(0.2475, abs=1e-4)
+
+
+def test_equal_amplifiers_halve_their_spread_and_the_replica_adds_whole():
+    # sigma = k sigmaVos / sqrt2 for two equal amplifiers, and the replica's 5 % is not halved
+    k, sigma = 60.0, 1e-3
+    alone = {"vos_n": (0.0, sigma), "vos_p": (0.0, sigma), "replica": (0.0, 0.0)}
+    iq, _ = equations.draw_iq(150.0, k, k, alone, 10_000, 7)
+    assert equations.spread(iq) == pytest.approx(k * sigma / math.sqrt(2), rel=0.03)
+    with_replica = alone | {"replica": (0.0, 0.05)}
+    iq, _ = equations.draw_iq(150.0, k, k, with_replica, 10_000, 7)
+    assert equations.spread(iq) == pytest.approx(math.hypot(k * sigma / math.sqrt(2), 0.05), rel=0.03)
+    assert np.mean(iq) == pytest.approx(150.0, rel=0.01)
+
+
+def test_replica_error_follows_both_sinks():
+    assert equations.replica_error(60.0, 60.0, -44.0, -44.0, 1e-3) == pytest.approx(-0.044, rel=1e-12)
+    assert equations.replica_error(40.0, 60.0, -40.0, -50.0, 1e-3) == pytest.approx(-(0.6 * 40 + 0.4 * 50) * 1e-3)
+
+
+def test_window_yield_counts_the_limits_in():
+    assert equations.window_yield([70.0, 75.0, 150.0, 260.0, 261.0]) == pytest.approx(0.6)
+
+
+def test_gaussian_yield_of_a_centred_window():
+    # the window 75 to 260 uA around 167.5 uA is +-92.5 uA, so +-1 sigma at 92.5 uA
+    assert equations.gaussian_yield(167.5, 92.5) == pytest.approx(0.682689, rel=1e-5)
+    assert equations.gaussian_yield(167.5, 46.25) == pytest.approx(0.954500, rel=1e-5)
+
+
+def test_output_offset_through_the_noise_gain():
+    # (1 mV - 0.2 mV) / (-10 * 0.5)
+    assert equations.output_offset(1e-3, 0.2e-3, -10.0) == pytest.approx(-0.16e-3, rel=1e-12)
+
+
+# worst picks, both orders
+
+def test_worst_gain_in_both_orders():
+    assert equations.worst_gain(3.16, 2.65) == 3.16
+    assert equations.worst_gain(2.65, 3.16) == 3.16
+
+
+def test_unsplit_spread_takes_the_worse_of_each_in_both_orders():
+    first = equations.unsplit_spread(60.0, 50.0, 1e-3, 2e-3)
+    second = equations.unsplit_spread(50.0, 60.0, 2e-3, 1e-3)
+    assert first == pytest.approx(math.sqrt(2) * 60.0 * 2e-3)
+    assert second == pytest.approx(first)
+
+
+# output impedance and noise
+
+def test_dc_output_impedance_hand_computed():
+    # g_open 200 uS, T0 = 0.5 * 10 * 18 mS / 200 uS = 450, Z = 1 / (200 uS * 451)
+    impedance, loop_gain = equations.dc_output_impedance(180e-6, 20e-6, -10.0, 18e-3)
+    assert loop_gain == pytest.approx(450.0)
+    assert impedance == pytest.approx(1 / (200e-6 * 451), rel=1e-12)
+
+
+def test_closed_loop_impedance():
+    assert complex(equations.closed_loop_impedance(5000.0, 499.0)) == pytest.approx(10.0)
+    assert abs(complex(equations.closed_loop_impedance(5000.0, 1000j))) == pytest.approx(5.0, rel=1e-5)
+
+
+def test_at_frequency_reads_the_sweep_and_refuses_outside_it():
+    frequency = np.array([1e3, 1e4, 1e5, 1e6, 1e7])
+    values = np.array([1, 2, 3, 4, 5]) + 1j * np.array([0, 0, 0, -1, -2])
+    assert equations.at_frequency(frequency, values, 1e6) == pytest.approx(4 - 1j)
+    assert equations.at_frequency(frequency, values, math.sqrt(1e6 * 1e7)) == pytest.approx(4.5 - 1.5j)
+    with pytest.raises(ValueError):
+        equations.at_frequency(frequency, values, 1e8)
+
+
+def test_flat_noise_over_the_band():
+    # 10 nV/rtHz over 1 kHz to 100 MHz is 100 uV, and a loop gain of 1 halves it
+    frequency = np.logspace(3, 8, 51)
+    density = np.full(frequency.size, 10e-9)
+    assert equations.closed_loop_noise(frequency, density, np.zeros(frequency.size)) == pytest.approx(100e-6, rel=1e-4)
+    assert equations.closed_loop_noise(frequency, density, np.ones(frequency.size)) == pytest.approx(50e-6, rel=1e-4)
+
+
+def test_block_noise_sums_device_totals_by_block():
+    frequency, blocks = block_noise(CASES / "model_noise.raw")
+    assert list(frequency) == [1e3, 1e6, 1e9]
+    assert blocks["xpre"] == pytest.approx([5e-8] * 3)
+    assert blocks["xcore"] == pytest.approx([2e-8] * 3)
+    assert blocks["xbias"] == pytest.approx([0.0] * 3)
+
+
+# block results
+
+def test_read_figures_of_a_gains_log():
+    figures = read_figures((CASES / "model_gains.log").read_text(), GAINS, "gains")
+    assert figures["k_n"] == pytest.approx(-57.9843)
+    assert figures["iq_balance_ua"] == pytest.approx(157.958)
+
+
+def test_missing_block_result_fails():
+    with pytest.raises(SimulationError, match="k_p is missing"):
+        read_figures((CASES / "model_gains_missing.log").read_text(), GAINS, "gains")
+
+
+def test_garbled_block_result_fails():
+    with pytest.raises(SimulationError, match="k_p = 57.25o4 is not a number"):
+        read_figures((CASES / "model_gains_garbled.log").read_text(), GAINS, "gains")
+
+
+def test_result_that_is_not_finite_fails():
+    with pytest.raises(SimulationError, match="not finite"):
+        read_figures("k_n = nan\n", ["k_n"], "gains")
+
+
+def test_ngspice_errors_are_found():
+    log = "Doing analysis\nError: measure  balance_x  when(WHEN) : out of interval\nk_n = 1\n"
+    assert log_errors(log) == ["Error: measure  balance_x  when(WHEN) : out of interval"]
+    assert log_errors((CASES / "model_gains.log").read_text()) == []
+
+
+def test_garbled_raw_file_fails():
+    with pytest.raises(SimulationError):
+        read_raw(CASES / "model_noise_garbled.raw", ["frequency", "onoise_spectrum"])
+
+
+def test_raw_file_names_with_spaces():
+    raw = read_raw(CASES / "model_noise.raw", ["frequency", "onoise_n.xpre.xrin.nr1_body thermal noise"])
+    assert raw["onoise_n.xpre.xrin.nr1_body thermal noise"] == pytest.approx([4e-8] * 3)
+
+
+def test_mismatch_header_from_the_corner():
+    nominal = (CASES / "model_header.spice").read_text()
+    sample = corner_header(nominal, seed=17)
+    assert "cornerMOSlv.lib mos_ss_mismatch" in sample
+    assert "cornerRES.lib res_wcs_mismatch" in sample
+    assert "cornerDIO.lib dio_ss\n" in sample
+    assert ".option seed=17 " in sample
+    assert "_mismatch" not in corner_header(sample)
+    with pytest.raises(SimulationError):
+        corner_header(".temp 0\n", seed=3)
+
+
+def test_output_fingers_extracted_and_schematic():
+    extracted = output_fingers((CASES / "model_netlist_extracted.spice").read_text())
+    assert extracted["mn"] == (2, pytest.approx(3.2e-6), pytest.approx(0.25e-6))
+    assert extracted["mp"] == (3, pytest.approx(6.4e-6), pytest.approx(0.25e-6))
+    schematic = output_fingers((CASES / "model_netlist_schematic.spice").read_text())
+    assert schematic["mn"] == (15, pytest.approx(3.2e-6), pytest.approx(0.25e-6))
+    assert schematic["mp"] == (38, pytest.approx(6.4e-6), pytest.approx(0.25e-6))
+
+
+# the bench against a stand-in simulator
+
+FAKE_NGSPICE = """#!/bin/sh
+case "$FAKE_MODE" in
+    fails) echo "Error: simulation interrupted"; exit 1 ;;
+    garbled) echo "vtp_v = 0.6o"; exit 0 ;;
+    *) echo "Note: Simulation executed from .control section"; exit 0 ;;
+esac
+"""
+
+
+@pytest.mark.parametrize("mode, message", [("missing", "vtp_v is missing"), ("garbled", "is not a number"),
+                                           ("fails", "exited with 1")])
+def test_bench_exits_non_zero(tmp_path, mode, message):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(FAKE_NGSPICE)
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    environment = os.environ | {
+        "PATH": f"{fake.parent}{os.pathsep}{os.environ['PATH']}", "FAKE_MODE": mode,
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "model_header.spice"),
+        "SIGNOFF_NETLIST": str(CASES / "model_netlist_extracted.spice"), "SIGNOFF_TEMP": "0",
+        "SIGNOFF_CORNER": "ss_cold"}
+    run = subprocess.run([sys.executable, "-m", "model"], cwd=ROOT, env=environment, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert " = " not in run.stdout
+    assert not (tmp_path / "iq_samples_ua.txt").exists()
