@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables layout rules layout-png pytest signoff pending test typical powerdown follower polarity crossings clean
+.PHONY: all tables layout seq seq-power rules layout-png pytest signoff pending test typical powerdown follower polarity crossings model plots characterize datasheet clean
 
-all: tables layout
+all: tables layout seq
 
 # sizing tables from sg13_lv sweeps
 tables:
@@ -15,6 +15,14 @@ tables:
 # the drawn core, from the core's schematic
 layout:
 	$(PYTHON) layout/eurus_core.py --out build/layout/eurus_core.gds
+
+# the sequencer through the stock flow: timing and routing reports, gate-level checks, netlist for ngspice
+seq:
+	flow/run.sh
+
+# the sequencer's gate netlist on the kit's transistors at tt, 1.2 V (about 7 min, after make seq)
+seq-power:
+	$(PYTHON) tests/seq/gate_power.py
 
 # the project's own measure of LU.b and the wide-metal spacing on the core
 rules: layout
@@ -51,9 +59,9 @@ typical:
 		signoff sim signoff/eurus.toml $$bench --corner tt || exit 1; \
 	done
 
-# power-down current, wake-up, toggling and the input sweep with PD asserted
+# power-down current, wake-up, toggling, the input sweep with PD asserted, and a mode change
 powerdown:
-	@for bench in pd_current wake pd_toggle pd_sweep; do \
+	@for bench in pd_current wake pd_toggle pd_sweep mode_change; do \
 		signoff sim signoff/eurus.toml $$bench --corner tt || exit 1; \
 	done
 
@@ -75,6 +83,24 @@ crossings:
 	done
 	signoff sim benches/crossings/crossings.toml follower --samples 0 --at vdd=1.14
 	signoff sim benches/crossings/crossings.toml loop fol_loop --samples 0 --at cload=2p,5p,20p
+
+# the quiescent-current model at slow and cold, the corner of its rows
+model:
+	signoff sim signoff/eurus.toml model --corner ss_cold -j 4
+
+# datasheet plots from the sign-off benches, into doc/plots (about 20 min)
+plots:
+	$(PYTHON) scripts/plots.py -j 4
+
+# the transistor benches, except those clocked at 20 MHz, on the all-schematic netlist without
+# mismatch, for the datasheet's schematic table
+characterize:
+	signoff sim signoff/eurus.toml idle function swing settle loop rloop startup hd3 pd_toggle pd_sweep \
+		follower fol_loop --schematic --samples 0 -j 4 --out build/characterize/schematic
+
+# the datasheet's tables, from the last signoff run and make characterize
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py
 
 clean:
 	rm -rf build

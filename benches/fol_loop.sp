@@ -1,24 +1,23 @@
 eurus follower loop
 .param cload=10p
 .include $ROOT/benches/supplies.spice
-.include $ROOT/benches/mode_pins.spice
+.include $ROOT/benches/enables.spice
 .csparam supply={vdd}
 
 * input held at VDD/2 through 50 Ohm
 vin INSRC 0 {vdd/2}
 rin INSRC IN 50
 
-* enables, as the kit's standard-cell transistors
-xinv_en EN PD VDD 0 sg13g2_inv_1
+* complements of the enable and the mode line, as the kit's standard-cell transistors
 xinv_enb ENB EN VDD 0 sg13g2_inv_1
-xinv_fol FOLB FOL VDD 0 sg13g2_inv_1
+xinv_mode MODEB MODE VDD 0 sg13g2_inv_1
 
 * driver wired from its blocks, so that the loop can be opened
 * Feed the preamplifier's VCM pin from the ideal reference, so that load current through the 5 Ohm
 * reference cannot come back through that pin while the probe between OUT and FB is read. In follower
 * mode the pin carries no signal.
 xbias IBIAS VTP IREF EN ENB VDD 0 eurus_bias
-xpre IN FB REFSRC PA PB VTP FOL FOLB VDD 0 eurus_preamp
+xpre IN FB REFSRC PA PB VTP MODE MODEB VDD 0 eurus_preamp
 xcore PA PB DRAIN OUT REF IREF VTP VSN VSN EN ENB VDD 0 VDDO VSSO eurus_core
 
 * wire load estimates of the top level
@@ -45,8 +44,8 @@ cload OUT REF {cload}
 set num_threads=1
 save v(out) v(fb) v(drain) i(vprobe_out) i(vprobe_fb)
 
-* assert FOL through its 50 Ohm
-alter vfol dc = $&supply
+* raise the mode line through its 50 Ohm
+alter vmode dc = $&supply
 
 * run voltage and current injection at each probe
 alter vprobe_fb acmag=1

@@ -1,8 +1,8 @@
 eurus follower offset
 .param cload=10p
 .include $ROOT/benches/supplies.spice
-.include $ROOT/benches/mode_pins.spice
-.include $ROOT/spice/eurus_driver.spice
+.include $ROOT/benches/enables.spice
+.include $ROOT/spice/eurus_analog.spice
 .csparam supply={vdd}
 
 * input held at VDD/2 through 50 Ohm
@@ -10,7 +10,7 @@ vin INSRC 0 {vdd/2}
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO EN MODE eurus_analog
 rload OUT REF 1k
 cload OUT REF {cload}
 
@@ -18,8 +18,8 @@ cload OUT REF {cload}
 set num_threads=1
 save i(vdd) i(vddo) i(vsso) v(in) v(out) v(xdut.pa) v(xdut.pb)
 
-* assert FOL through its 50 Ohm
-alter vfol dc = $&supply
+* raise the mode line through its 50 Ohm
+alter vmode dc = $&supply
 tran 2n 1.5u
 
 * average the last 500 ns

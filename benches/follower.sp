@@ -2,8 +2,8 @@ eurus follower
 .param cload=10p
 .param vlow=0.15
 .include $ROOT/benches/supplies.spice
-.include $ROOT/benches/mode_pins.spice
-.include $ROOT/spice/eurus_driver.spice
+.include $ROOT/benches/enables.spice
+.include $ROOT/spice/eurus_analog.spice
 .csparam supply={vdd}
 
 * input steps to 0.15 V, then VDD-0.15 V, 1 ns edges
@@ -12,7 +12,7 @@ vin INSRC 0 pwl(0 {vmid} 3u {vmid} 3.001u {vlow} 7u {vlow} 7.001u {vdd - vlow} 1
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO EN MODE eurus_analog
 rload OUT REF 1k
 cload OUT REF {cload}
 
@@ -24,8 +24,8 @@ save v(in) v(out) v(xdut.pa) v(xdut.pb)
 + @n.xdut.xpre.xma.nsg13_lv_pmos[gm] @n.xdut.xpre.xmb.nsg13_lv_pmos[gm]
 + @n.xdut.xpre.xmna.nsg13_lv_nmos[gm] @n.xdut.xpre.xmnb.nsg13_lv_nmos[gm]
 
-* assert FOL through its 50 Ohm
-alter vfol dc = $&supply
+* raise the mode line through its 50 Ohm
+alter vmode dc = $&supply
 tran 5n 11u 0 20n
 
 * settled values at mid, low and high output

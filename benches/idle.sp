@@ -1,15 +1,15 @@
 eurus idle
 .param cload=10p
 .include $ROOT/benches/supplies.spice
-.include $ROOT/benches/mode_pins.spice
-.include $ROOT/spice/eurus_driver.spice
+.include $ROOT/benches/enables.spice
+.include $ROOT/spice/eurus_analog.spice
 
 * input held at the reference through 50 Ohm
 vin INSRC 0 {vdd/2}
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO EN MODE eurus_analog
 rload OUT REF 1k
 cload OUT REF {cload}
 

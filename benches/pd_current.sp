@@ -1,7 +1,13 @@
 eurus power-down current
-.param cload=10p
+.param cload=10p clk_period=50n
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/sequencer_pins.spice
 .include $ROOT/spice/eurus_driver.spice
+
+* shunt every node through 1 TOhm and converge currents to 100 pA
+* With the gate netlist in the run, a 1 pA current tolerance stopped runs at some corners with
+* "timestep too small". The shunts draw about 1 pA a node, far below the currents measured here.
+.option rshunt=1e12 abstol=1e-10
 
 * power-down asserted at 1 us with a 1 ns edge, through 50 Ohm
 vpd PDSRC 0 pwl(0 0 1u 0 1.001u {vdd})
@@ -14,14 +20,15 @@ vin INSRC 0 {vdd/2}
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL CLK RST_N READY eurus_driver
 rload OUT REF 1k
 cload OUT REF {cload}
 
 .control
 set num_threads=1
-save i(vdd) i(vddo) i(vsso) i(vsink) v(xdut.vtp) v(ibias)
-tran 2n 6u
+save i(vdd) i(vddo) i(vsso) i(vsink) v(xdut.xanalog.vtp) v(ibias)
+* cap the internal step at 0.5 ns, because steps cut short at a clock edge from a longer one stopped runs
+tran 2n 6u 0 0.5n
 
 * active before the edge, powered down over the last microsecond
 meas tran idd_on avg i(vdd) from=0.5u to=1u
@@ -29,7 +36,7 @@ meas tran idd_pd avg i(vdd) from=5u to=6u
 meas tran iddo_pd avg i(vddo) from=5u to=6u
 meas tran isso_pd avg i(vsso) from=5u to=6u
 meas tran isink_pd avg i(vsink) from=5u to=6u
-meas tran vtp_pd avg v(xdut.vtp) from=5u to=6u
+meas tran vtp_pd avg v(xdut.xanalog.vtp) from=5u to=6u
 meas tran pin_pd avg v(ibias) from=5u to=6u
 
 * current of every supply pin

@@ -1,7 +1,13 @@
 eurus power-down input sweep
-.param cload=10p
+.param cload=10p clk_period=50n
 .include $ROOT/benches/supplies.spice
+.include $ROOT/benches/sequencer_pins.spice
 .include $ROOT/spice/eurus_driver.spice
+
+* shunt every node through 1 TOhm and converge currents to 100 pA
+* With the gate netlist in the run, a 1 pA current tolerance stopped runs at some corners with
+* "timestep too small". The shunts draw about 1 pA a node, far below the currents measured here.
+.option rshunt=1e12 abstol=1e-10
 
 * power-down held high through 50 Ohm
 vpd PDSRC 0 {vdd}
@@ -14,7 +20,7 @@ vin INSRC 0 {vdd/2}
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL CLK RST_N READY eurus_driver
 rload OUT REF 1k
 cload OUT REF {cload}
 

@@ -1,27 +1,28 @@
 eurus power-down toggle
 .param cload=10p
 .include $ROOT/benches/supplies.spice
-.include $ROOT/spice/eurus_driver.spice
+.include $ROOT/spice/eurus_analog.spice
 
-* power-down asserted three times, for 1, 2 and 4 us, 1 ns edges through 50 Ohm
-vpd PDSRC 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 6u 0 6.001u {vdd} 8u {vdd} 8.001u 0
-+ 12u 0 12.001u {vdd} 16u {vdd} 16.001u 0)
-rpd PDSRC PD 50
-vfol FOLSRC 0 0
-rfol FOLSRC FOL 50
+* enable dropped three times, for 1, 2 and 4 us, 1 ns edges through 50 Ohm, as the sequencer's EN follows PD
+* The sequencer acts combinationally here, so the analog part is driven directly and the clocked gates stay out.
+ven ENSRC 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd}
++ 12u {vdd} 12.001u 0 16u 0 16.001u {vdd})
+ren ENSRC EN 50
+vmode MODESRC 0 0
+rmode MODESRC MODE 50
 
 * input held at the reference through 50 Ohm
 vin INSRC 0 {vdd/2}
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO EN MODE eurus_analog
 rload OUT REF 1k
 cload OUT REF {cload}
 
 .control
 set num_threads=1
-save i(vddo) i(vsso) v(out) v(pd)
+save i(vddo) i(vsso) v(out) v(en)
 tran 2n 20u
 let iq = (i(vsso) - i(vddo)) / 2
 

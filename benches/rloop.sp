@@ -1,20 +1,19 @@
 eurus replica loop
 .param cload=10p
 .include $ROOT/benches/supplies.spice
-.include $ROOT/benches/mode_pins.spice
+.include $ROOT/benches/enables.spice
 
 * input held at the reference through 50 Ohm
 vin INSRC 0 {vdd/2}
 rin INSRC IN 50
 
-* enables, as the kit's standard-cell transistors
-xinv_en EN PD VDD 0 sg13g2_inv_1
+* complements of the enable and the mode line, as the kit's standard-cell transistors
 xinv_enb ENB EN VDD 0 sg13g2_inv_1
-xinv_fol FOLB FOL VDD 0 sg13g2_inv_1
+xinv_mode MODEB MODE VDD 0 sg13g2_inv_1
 
 * driver wired from its blocks, with the replica loop opened at VSN
 xbias IBIAS VTP IREF EN ENB VDD 0 eurus_bias
-xpre IN OUT REF PA PB VTP FOL FOLB VDD 0 eurus_preamp
+xpre IN OUT REF PA PB VTP MODE MODEB VDD 0 eurus_preamp
 xcore PA PB OUT OUT REF IREF VTP VSN VSNI EN ENB VDD 0 VDDO VSSO eurus_core
 
 * wire load estimates of the top level

@@ -1,15 +1,15 @@
 eurus settle
 .param cload=10p
 .include $ROOT/benches/supplies.spice
-.include $ROOT/benches/mode_pins.spice
-.include $ROOT/spice/eurus_driver.spice
+.include $ROOT/benches/enables.spice
+.include $ROOT/spice/eurus_analog.spice
 
 * 0.4 V steps at the input, 1 ns edges, through 50 Ohm
 vin INSRC 0 pulse({vdd/2 - 0.2} {vdd/2 + 0.2} 1u 1n 1n 500n 10u)
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO EN MODE eurus_analog
 rload OUT REF 1k
 cload OUT REF {cload}
 

@@ -2,8 +2,8 @@ eurus swing
 .param cload=10p
 .param vlow=0.15
 .include $ROOT/benches/supplies.spice
-.include $ROOT/benches/mode_pins.spice
-.include $ROOT/spice/eurus_driver.spice
+.include $ROOT/benches/enables.spice
+.include $ROOT/spice/eurus_analog.spice
 
 * input steps that ask for OUT = 0.15 V, then VDD-0.15 V
 .param vmid={vdd/2}
@@ -11,7 +11,7 @@ vin INSRC 0 pwl(0 {vmid} 2u {vmid} 3u {vdd - vlow} 6u {vdd - vlow} 7u {vlow} 10u
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO EN MODE eurus_analog
 rload OUT REF 1k
 cload OUT REF {cload}
 

@@ -54,7 +54,7 @@ def step_settling(time, stimulus, response, tolerance=0.01, tail=0.1):
             raise MeasurementError(f"edge at {edge:.4g} s moves the response by nothing")
         segment = (time >= edge) & (time <= end)
         settling = settle_after(time[segment], response[segment], edge, final, tolerance * abs(step))
-        results.append({"edge": edge, "sign": sign, "step": step, "settle": settling})
+        results.append({"edge": edge, "sign": sign, "initial": initial, "step": step, "settle": settling})
     return results
 
 
@@ -72,6 +72,43 @@ def wake_settling(time, power_down, signals, tolerance=0.01, tail=0.1):
             raise MeasurementError(f"{name} settles at zero, so it has no relative band")
         results[name] = {"final": final, "settle": settle_after(time, signal, start, final, tolerance * abs(final))}
     return start, results
+
+
+def first_edge(time, signal, start, sign):
+    """Time of the signal's first mid-level crossing of the given sign (+1 rising, -1 falling) after start."""
+    for crossing, direction in edges(time, signal):
+        if crossing > start and direction == sign:
+            return crossing
+    kind = "rise" if sign > 0 else "fall"
+    raise MeasurementError(f"the signal does not {kind} after {start:.4g} s")
+
+
+def leave_after(time, signal, start, initial, band):
+    """Time at which the signal first leaves band around initial after start."""
+    window = time >= start
+    outside = np.flatnonzero(np.abs(signal[window] - initial) > band)
+    if outside.size == 0:
+        raise MeasurementError(f"the signal never leaves its band after {start:.4g} s")
+    return time[window][outside[0]]
+
+
+def mode_switching(time, mode, ready, out, tolerance=0.01):
+    """For every edge of the mode pin: when READY falls and rises again, when OUT leaves its old value and settles."""
+    results = []
+    for entry in step_settling(time, mode, out, tolerance):
+        edge = entry["edge"]
+        band = tolerance * abs(entry["step"])
+        ready_fall = first_edge(time, ready, edge, -1)
+        results.append({
+            "edge": edge,
+            "sign": entry["sign"],
+            "step": entry["step"],
+            "settled": edge + entry["settle"],
+            "leave": leave_after(time, out, edge, entry["initial"], band),
+            "ready_fall": ready_fall,
+            "ready_rise": first_edge(time, ready, ready_fall, +1),
+        })
+    return results
 
 
 def worst(values, key):

@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from eurus.measure import (MeasurementError, harmonic_dbc, least, loop_margin, settle_after, step_settling,
-                           wake_settling, worst)
+from eurus.measure import (MeasurementError, first_edge, harmonic_dbc, least, loop_margin, mode_switching,
+                           settle_after, step_settling, wake_settling, worst)
 from eurus.waveform import RawFileError, read_traces
 
 
@@ -39,30 +39,60 @@ def loop(folder, filename, probes):
     return figures
 
 
-def startup(folder):
-    traces = read_traces(folder / "startup.raw", ["time", "iq"])
+def startup_settling(path):
+    traces = read_traces(path, ["time", "iq"])
     time, current = traces["time"], traces["iq"]
     tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
     final = float(np.mean(current[tail]))
     if final <= 0:
-        raise MeasurementError(f"final quiescent current {final:.3g} A is not positive")
-    return {"settle_us": settle_after(time, current, time[0], final, 0.01 * final) * 1e6,
-            "iq_final_ua": final * 1e6}
+        raise MeasurementError(f"{path.name}: final quiescent current {final:.3g} A is not positive")
+    return settle_after(time, current, time[0], final, 0.01 * final), final
+
+
+def startup(folder):
+    figures = {}
+    for case in ["clocked", "stopped"]:
+        settle, final = startup_settling(folder / f"startup_{case}.raw")
+        print(f"clock {case}: Iq settles at {final * 1e6:.2f} uA, {settle * 1e6:.3f} us after the supplies start",
+              file=sys.stderr)
+        figures[f"settle_{case}_us"] = settle * 1e6
+        figures[f"iq_final_{case}_ua"] = final * 1e6
+    figures["settle_us"] = max(figures["settle_clocked_us"], figures["settle_stopped_us"])
+    return figures
 
 
 def wake(folder):
-    traces = read_traces(folder / "wake.raw", ["time", "v(pd)", "iq", "v(out)"])
+    traces = read_traces(folder / "wake.raw", ["time", "v(pd)", "iq", "v(out)", "v(ready)"])
     release, results = wake_settling(traces["time"], traces["v(pd)"], {"iq": traces["iq"], "out": traces["v(out)"]})
     if results["iq"]["final"] <= 0:
         raise MeasurementError(f"final quiescent current {results['iq']['final']:.3g} A is not positive")
     for name, entry in results.items():
         print(f"{name} settles at {entry['final']:.6g} in {entry['settle'] * 1e9:.1f} ns after the release at "
               f"{release * 1e9:.1f} ns", file=sys.stderr)
-    return {"wake_us": max(entry["settle"] for entry in results.values()) * 1e6,
+    settled = max(entry["settle"] for entry in results.values())
+    ready = first_edge(traces["time"], traces["v(ready)"], release, +1) - release
+    print(f"READY rises {ready * 1e9:.1f} ns after the release", file=sys.stderr)
+    return {"wake_us": settled * 1e6,
+            "ready_us": ready * 1e6,
+            "ready_margin_us": (ready - settled) * 1e6,
             "wake_iq_us": results["iq"]["settle"] * 1e6,
             "wake_out_us": results["out"]["settle"] * 1e6,
             "iq_final_ua": results["iq"]["final"] * 1e6,
             "out_final_v": results["out"]["final"]}
+
+
+def mode_change(folder):
+    traces = read_traces(folder / "mode_change.raw", ["time", "v(fol)", "v(ready)", "v(out)"])
+    results = mode_switching(traces["time"], traces["v(fol)"], traces["v(ready)"], traces["v(out)"])
+    for entry in results:
+        kind = "rise" if entry["sign"] > 0 else "fall"
+        print(f"FOL {kind} at {entry['edge'] * 1e6:.3f} us: READY falls at {entry['ready_fall'] * 1e6:.3f} us, "
+              f"OUT leaves at {entry['leave'] * 1e6:.3f} us and settles at {entry['settled'] * 1e6:.3f} us "
+              f"({entry['step'] * 1e3:.1f} mV), READY rises at {entry['ready_rise'] * 1e6:.3f} us", file=sys.stderr)
+    return {"switch_us": max(entry["settled"] - entry["edge"] for entry in results) * 1e6,
+            "ready_lead_ns": min(entry["leave"] - entry["ready_fall"] for entry in results) * 1e9,
+            "ready_margin_us": min(entry["ready_rise"] - entry["settled"] for entry in results) * 1e6,
+            "out_step_mv": min(abs(entry["step"]) for entry in results) * 1e3}
 
 
 def hd3(folder, fundamental):
@@ -72,7 +102,7 @@ def hd3(folder, fundamental):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["settle", "loop", "rloop", "startup", "wake", "hd3"])
+    parser.add_argument("bench", choices=["settle", "loop", "rloop", "startup", "wake", "mode_change", "hd3"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--fundamental", type=float, default=1e6)
     options = parser.parse_args(arguments)
@@ -92,6 +122,8 @@ def main(arguments=None):
             figures = startup(folder)
         elif options.bench == "wake":
             figures = wake(folder)
+        elif options.bench == "mode_change":
+            figures = mode_change(folder)
         else:
             figures = hd3(folder, options.fundamental)
     except (RawFileError, MeasurementError) as error:

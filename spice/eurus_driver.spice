@@ -1,25 +1,11 @@
 * eurus driver
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.subckt eurus_driver IN OUT VCM IBIAS VDD VSS VDDO VSSO PD FOL
+.include $ROOT/spice/eurus_analog.spice
+.include $ROOT/build/seq/eurus_seq.spice
+.subckt eurus_driver IN OUT VCM IBIAS VDD VSS VDDO VSSO PD FOL CLK RST_N READY
 
-* enables, as the kit's standard-cell transistors
-xinv_en EN PD VDD VSS sg13g2_inv_1
-xinv_enb ENB EN VDD VSS sg13g2_inv_1
-xinv_fol FOLB FOL VDD VSS sg13g2_inv_1
+* sequencer, as the flow's gate netlist on the kit's standard-cell transistors
+xseq CLK RST_N PD FOL EN MODE READY VDD VSS eurus_seq
 
-* bias and preamplifier
-xbias IBIAS VTP IREF EN ENB VDD VSS eurus_bias
-xpre IN OUT VCM PA PB VTP FOL FOLB VDD VSS eurus_preamp
-
-* core, with the Miller capacitor on OUT and the replica loop closed at VSN
-xcore PA PB OUT OUT VCM IREF VTP VSN VSN EN ENB VDD VSS VDDO VSSO eurus_core
-
-* wire load estimates
-Cw_pa PA VSS 20f
-Cw_pb PB VSS 20f
-Cw_ibias IBIAS VSS 30f
-Cw_vtp VTP VSS 30f
-Cw_iref IREF VSS 10f
-Cw_vsn VSN VSS 20f
-Cw_out OUT VSS 30f
+* analog part
+xanalog IN OUT VCM IBIAS VDD VSS VDDO VSSO EN MODE eurus_analog
 .ends eurus_driver

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from eurus.measure import MeasurementError, harmonic_dbc, least, loop_margin, step_settling, worst
-from eurus.measure import wake_settling
+from eurus.measure import first_edge, leave_after, mode_switching, wake_settling
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -180,9 +180,68 @@ def test_wake_without_release_fails():
         wake_settling(time, np.full_like(time, 1.2), signals)
 
 
-def test_wake_missing_and_garbled_raw_fail(tmp_path):
-    code, figures, message = post("wake", tmp_path)
+@pytest.mark.parametrize("bench", ["wake", "mode_change"])
+def test_sequenced_missing_and_garbled_raw_fail(tmp_path, bench):
+    code, figures, message = post(bench, tmp_path)
     assert code != 0 and figures == {} and "no such raw file" in message
-    shutil.copy(CASES / "garbled_raw.txt", tmp_path / "wake.raw")
-    code, figures, message = post("wake", tmp_path)
+    shutil.copy(CASES / "garbled_raw.txt", tmp_path / f"{bench}.raw")
+    code, figures, message = post(bench, tmp_path)
     assert code != 0 and figures == {} and "error:" in message
+
+
+# mode change while running
+
+def mode_record(first_tau, second_tau, ready_delay=1.1e-6):
+    """FOL rises at 3 us and falls at 6 us; OUT moves 0.2 V after a 100 ns synchroniser delay; READY drops at each edge."""
+    time = np.linspace(0, 8.5e-6, 85001)
+    fol = np.interp(time, [0, 3e-6, 3.001e-6, 6e-6, 6.001e-6, 8.5e-6], [0, 0, 1.2, 1.2, 0, 0])
+    out = np.full_like(time, 0.5)
+    first = (time >= 3.1e-6) & (time < 6.1e-6)
+    out[first] = 0.5 + 0.2 * (1 - np.exp(-(time[first] - 3.1e-6) / first_tau))
+    top = 0.5 + 0.2 * (1 - np.exp(-3e-6 / first_tau))
+    second = time >= 6.1e-6
+    out[second] = top + (0.5 - top) * (1 - np.exp(-(time[second] - 6.1e-6) / second_tau))
+    ready = np.full_like(time, 1.2)
+    for edge in (3e-6, 6e-6):
+        ready[(time >= edge + 50e-9) & (time < edge + ready_delay)] = 0.0
+    return time, fol, ready, out
+
+
+@pytest.mark.parametrize("first_tau, second_tau", [(150e-9, 50e-9), (50e-9, 150e-9)])
+def test_mode_change_known_answer_in_both_orders(first_tau, second_tau):
+    print(f"first tau {first_tau * 1e9:.0f} ns, second tau {second_tau * 1e9:.0f} ns")
+    results = mode_switching(*mode_record(first_tau, second_tau))
+    assert [entry["sign"] for entry in results] == [1, -1]
+    for entry, tau in zip(results, (first_tau, second_tau)):
+        assert entry["ready_fall"] - entry["edge"] == pytest.approx(50e-9, abs=1e-9)
+        assert entry["leave"] - entry["edge"] == pytest.approx(100e-9 + tau * 0.01, abs=1.5e-9)
+        assert entry["settled"] - entry["edge"] == pytest.approx(100e-9 + tau * math.log(100), rel=0.02)
+        assert entry["ready_rise"] - entry["edge"] == pytest.approx(1.1e-6, abs=1e-9)
+    slowest = max(results, key=lambda entry: entry["settled"] - entry["edge"])
+    assert slowest["sign"] == (1 if first_tau > second_tau else -1)
+
+
+def test_mode_change_ready_that_never_drops_fails():
+    time, fol, ready, out = mode_record(100e-9, 100e-9)
+    with pytest.raises(MeasurementError):
+        mode_switching(time, fol, np.full_like(time, 1.2), out)
+
+
+def test_mode_change_ready_that_never_returns_fails():
+    time, fol, ready, out = mode_record(100e-9, 100e-9)
+    ready[time >= 6e-6] = 0.0
+    with pytest.raises(MeasurementError):
+        mode_switching(time, fol, ready, out)
+
+
+def test_edge_and_band_helpers():
+    time = np.linspace(0, 1e-6, 1001)
+    signal = np.where((time > 0.3e-6) & (time < 0.7e-6), 1.0, 0.0)
+    assert first_edge(time, signal, 0, +1) == pytest.approx(0.3005e-6, abs=1e-9)
+    assert first_edge(time, signal, 0, -1) == pytest.approx(0.7005e-6, abs=1e-9)
+    assert first_edge(time, signal, 0.4e-6, -1) == pytest.approx(0.7005e-6, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        first_edge(time, signal, 0.8e-6, +1)
+    assert leave_after(time, signal, 0, 0.0, 0.5) == pytest.approx(0.301e-6, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        leave_after(time, signal, 0.75e-6, 0.0, 0.5)

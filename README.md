@@ -22,25 +22,34 @@ of gain in front of the two error amplifiers supplies the loop gain.
    VCM ──► [replica] copy of one ea_n half, Mn/15, loop amplifier ─ VSN
                          ▲ IREF = Iq/15
    IBIAS ─[switch]─► [bias] cascoded PMOS reference: VTP (tail gates), IREF
-   PD ──► inverter ──► EN, ENB (bias switch, clamps on GN, GP and VSN)
+   PD, RST_N ──► [sequencer] EN = !PD & RST_N (bias switch, clamps on GN, GP and VSN)
+   FOL, CLK ──►      "       mode line (input select, NMOS pair), READY
 ```
 
 The core (ea_n, ea_p, replica and output) is drawn by `layout/eurus_core.py` and every sign-off
 bench simulates it extracted. The bias cell, the preamplifier and the enable inverters stay
-schematics with estimated wire loads.
+schematics with estimated wire loads. The power-up sequencer (`rtl/eurus_seq.sv`) goes through the
+kit's OpenROAD flow, and its routed gate netlist runs as the kit's standard-cell transistors in the
+benches where it acts. The datasheet, `doc/datasheet.md`, is the user guide.
 
 ## Modes
 
-| PD | FOL | Mode | OUT |
-|---|---|---|---|
-| low | low | inverting, OUT - VCM = -(IN - VCM) | driven |
-| low | high | unity-gain follower, OUT = IN, from 0.15 V to VDD - 0.15 V | driven |
-| high | either | power-down, leakage only | high impedance, held at VCM by the load |
+| RST_N | PD | FOL | Mode | OUT |
+|---|---|---|---|---|
+| high | low | low | inverting, OUT - VCM = -(IN - VCM) | driven |
+| high | low | high | unity-gain follower, OUT = IN, from 0.15 V to VDD - 0.15 V | driven |
+| high | high | either | power-down, leakage only | high impedance, held at VCM by the load |
+| low | either | either | reset, as power-down | high impedance |
 
 In follower mode a transmission gate moves the preamplifier's non-inverting input from VCM to IN, and
 a complementary NMOS pair, folded into PA and PB through cascoded PMOS sources, takes over as the
 input common mode rises. The feedback network is not switched, so the main loop keeps its feedback
 factor of 0.5.
+
+EN is PD and RST_N combined by gates, without the clock. The sequencer's clocked part raises READY
+20 clocks (1 us at 20 MHz) after EN rises, drops it at once with EN, and drops it again for a change
+of FOL while running, which passes two synchronising flip-flops. In power-down its clock is gated by
+the kit's clock gate.
 
 When PD is asserted, EN falls at once and without a clock. A transmission gate cuts the IBIAS pin
 from the internal tail gate line, which is pulled to VDD, so the chip's bias sink draws nothing
@@ -56,8 +65,11 @@ Iq are back within 1 % in at most 0.6 us after PD falls.
 | OUT | output | 1 kOhm to VCM in parallel with 2 to 20 pF |
 | VCM | input | common-mode reference, VDD/2, gate current only |
 | IBIAS | bias | 10 uA drawn out of the pin by the chip; open in power-down |
-| PD | input | power-down, active high, VDD logic level |
-| FOL | input | follower mode, active high, VDD logic level |
+| PD | input | power-down, active high, VDD logic level, acts without the clock |
+| FOL | input | follower mode, active high, VDD logic level, synchronised to CLK |
+| CLK | input | housekeeping clock, 1 to 20 MHz, may be stopped |
+| RST_N | input | power-on reset, active low, acts without the clock |
+| READY | output | high when OUT is valid |
 | VDD, VSS | supply | 1.14 to 1.32 V |
 | VDDO, VSSO | supply | output devices only; the chip ties them to VDD and VSS |
 
@@ -68,53 +80,75 @@ IBIAS through a 10 uA sink with a 50 mV knee.
 
 ## Results
 
-Every row of the specification, from the local run of `make test` (`signoff run signoff/eurus.toml`,
-four corners) on the commit that added this table. Every bench simulates the extracted core
-(capacitance only) with the bias cell, the preamplifier and the enable inverters as schematics; the
-sign-off tool prints such a row as met on the schematic, because not every block is drawn. CI repeats
-the run on every landing. The worst value over the corners is given, and the margin is its distance
-from the limit.
+Every row of the specification and the project's own rows, from the local run of `signoff run
+signoff/eurus.toml` (four corners, SIGNOFF PASS) on the commit that added this table. Every bench
+simulates the extracted core (capacitance only) with the bias cell, the preamplifier and the enable
+inverters as schematics; the sign-off tool prints such a row as met on the schematic, because not
+every block is drawn. The model rows come from the `model` bench at ss_cold. CI repeats the run on
+every landing. The worst value over the corners is given, and the margin is its distance from the
+limit. `doc/datasheet.md` gives min, typical and max for each row, and the same rows on the
+all-schematic netlist.
 
 | Row | Limit | Worst value | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
 | iq_nominal | 135 to 165 uA | 153.6 uA | tt | 11.4 uA | extracted core | met |
 | iq_window (100 samples) | at least 0.95 in 75 to 260 uA | 1.00 | ss_cold | 0.05 | extracted core | met |
-| iq_mc_mean (100 samples) | 75 to 260 uA | 157.8 uA | ss_cold | 82.8 uA | extracted core | met |
-| iq_mc_spread (100 samples) | at most 0.25 | 0.122 | ss_cold | 0.128 | extracted core | met |
+| iq_mc_mean (100 samples) | 75 to 260 uA | 159.4 uA | ss_cold | 84.4 uA | extracted core | met |
+| iq_mc_spread (100 samples) | at most 0.25 | 0.127 | ss_cold | 0.123 | extracted core | met |
 | function_typ | at most 6 % | 2.66 % | tt | 3.34 % | extracted core | met |
 | function | at most 6 % | 3.31 % | ss_hot | 2.69 % | extracted core | met |
 | swing | at most 6 % | 3.13 % | ss_hot, 1.14 V | 2.87 % | extracted core | met |
 | settle | at most 150 ns | 121.5 ns | ss_hot | 28.5 ns | extracted core | met |
 | pm_main (2 to 20 pF) | at least 50 deg | 59.6 deg | ff_cold, 20 pF | 9.6 deg | extracted core | met |
 | pm_replica (2 to 20 pF) | at least 50 deg | 75.3 deg | ff_cold, 2 pF | 25.3 deg | extracted core | met |
-| startup | at most 2 us | 0.50 us | ss_cold | 1.50 us | extracted core | met |
-| offset (50 samples, 3 sigma) | within 15 mV | 5.65 mV | tt, 1.14 V | 9.35 mV | extracted core | met |
+| startup, from the supplies rising, RST_N released at 0.2 us, CLK at 1 MHz and stopped | at most 2 us | 0.75 us | ss_cold | 1.25 us | extracted core with the sequencer's gates | met |
+| offset (50 samples, 3 sigma) | within 15 mV | 4.35 mV | tt, 1.14 V | 10.65 mV | extracted core | met |
 | supply | at most 600 uA | 501.2 uA | tt | 98.8 uA | extracted core | met |
-| model_mean | 75 to 260 uA | not measured | ss_cold | | model | pending, model not built |
-| model_spread | at most 0.25 | not measured | ss_cold | | model | pending, model not built |
+| model_mean | 75 to 260 uA | 157.3 uA | ss_cold | 82.3 uA | model | met |
+| model_spread | at most 0.25 | 0.141 | ss_cold | 0.109 | model | met |
+| model_mean_err_pct (goal) | at most 20 % | 1.3 % | ss_cold | 18.7 % | model against extracted core | met |
+| model_sigma_err_pct (goal) | at most 20 % | 9.8 % | ss_cold | 10.2 % | model against extracted core | met |
 | hd3 (stretch) | at most -50 dBc | -37.7 dBc | tt | missed by 12.3 dB | extracted core | missed, printed |
-| model_yield (stretch) | at least 0.99 | not measured | ss_cold | | model | pending, model not built |
+| model_yield (stretch) | at least 0.99 | 0.9998 | ss_cold | 0.0098 | model | met |
 
-The project's own rows for phase margin over mismatch, power-down and the follower come from the same
-run, at every corner unless the row names one. The follower row at fast, 1.14 V and 85 C is a crossing
-that once failed (`doc/crossings.md`), kept in its own configuration.
+The project's own rows come from the same run, at every corner unless the row names one. The follower
+row at fast, 1.14 V and 85 C is a crossing that once failed (`doc/crossings.md`), kept in its own
+configuration. The benches marked with the sequencer's gates run its routed netlist on the kit's
+standard-cell transistors with CLK at 20 MHz.
 
 | Row | Limit | Worst value | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
-| pm_main_mc (30 samples) | at least 50 deg | 57.7 deg | ff_cold, 20 pF | 7.7 deg | extracted core | met |
-| pd_current | at most 1 uA | 0.033 uA | ss_hot | 0.967 uA | extracted core | met |
-| pd_current_target (stretch) | at most 0.1 uA | 0.018 uA | tt | 0.082 uA | extracted core | met |
-| wake | at most 2 us | 0.58 us | ss_cold | 1.42 us | extracted core | met |
+| pm_main_mc (30 samples) | at least 50 deg | 56.4 deg | ff_cold, 20 pF | 6.4 deg | extracted core | met |
+| pd_current, CLK at 20 MHz | at most 1 uA | 0.55 uA | ff_cold | 0.45 uA | extracted core with the sequencer's gates | met |
+| pd_current_target (stretch) | at most 0.1 uA | 0.31 uA | tt | missed by 0.21 uA | extracted core with the sequencer's gates | missed, printed |
+| wake | at most 2 us | 0.57 us | ss_cold | 1.43 us | extracted core with the sequencer's gates | met |
+| wake_ready, READY after Iq and OUT settle | at least 0 us | 0.49 us | ss_cold | 0.49 us | extracted core with the sequencer's gates | met |
+| supply_clocked, CLK at 20 MHz | at most 600 uA | 509.2 uA | tt | 90.8 uA | extracted core with the sequencer's gates | met |
+| reset_iq, RST_N low | at most 1 uA | 0.024 uA | ss_hot | 0.976 uA | extracted core with the sequencer's gates | met |
+| mode_ready_lead, READY falls before OUT moves | at least 0 ns | 2.0 ns | ff_cold | 2.0 ns | extracted core with the sequencer's gates | met |
+| mode_ready_margin, READY rises after OUT settles | at least 0 us | 0.62 us | ss_hot | 0.62 us | extracted core with the sequencer's gates | met |
 | pd_toggle, Iq spread over three wakes | at most 1 % | 0 % | every corner | 1 % | extracted core | met |
 | pd_toggle, OUT spread over three wakes | at most 1 mV | 0 mV | every corner | 1 mV | extracted core | met |
-| pd_sweep_vddo, PD high, IN swept | at most 1 uA | 0.0068 uA | ss_hot | 0.993 uA | extracted core | met |
-| pd_sweep_vsso, PD high, IN swept | at most 1 uA | 0.013 uA | ss_hot | 0.987 uA | extracted core | met |
+| pd_sweep_vddo, PD high, IN swept | at most 1 uA | 0.0069 uA | ss_hot | 0.993 uA | extracted core with the sequencer's gates | met |
+| pd_sweep_vsso, PD high, IN swept | at most 1 uA | 0.013 uA | ss_hot | 0.987 uA | extracted core with the sequencer's gates | met |
 | follower (gain error, 1.14 V) | at most 6 % | 4.02 % | ss_hot | 1.98 % | extracted core | met |
 | fol_loop (2 to 20 pF) | at least 50 deg | 59.1 deg | ff_cold, 20 pF | 9.1 deg | extracted core | met |
-| fol_offset (50 samples, 3 sigma) | within 15 mV | 5.60 mV | tt, 1.14 V | 9.40 mV | extracted core | met |
+| fol_offset (50 samples, 3 sigma) | within 15 mV | 5.92 mV | tt, 1.14 V | 9.08 mV | extracted core | met |
+| seq_failures, testbench against its reference model | 0 | 0 of 7102 checks | RTL | | logic | met |
+| seq_unknown_outputs, reset test | 0 | 0 | RTL | | logic | met |
+| seq_gate_failures, seq_gate_unknown_outputs | 0 | 0, 0 | routed netlist, kit Verilog models | | logic | met |
+| seq_route_drc | 0 | 0 | routed sequencer | | flow | met |
+| setup and hold slack at 50 MHz, 5 % derate | at least 0 ns | setup 3.63 ns slow, hold 0.12 ns fast | slow 1.08 V 125 C, fast 1.32 V -40 C | | flow | met |
 | follower_ff_hot_low (`signoff/eurus_crossing.toml`) | at most 6 % | 4.61 % | ff, 1.14 V, 85 C | 1.39 % | extracted core | met |
 
-`signoff/pending` lists every figure not yet met and every part not yet built. CI prints it.
+The steady benches (idle, function, swing, settle, hd3, the loop and follower benches and pd_toggle)
+simulate `eurus_analog`, the driver without the sequencer, with EN and the mode line held by the bench
+through 50 Ohm as the sequencer holds them, because the logic does not act there and its gates made
+every run several times slower. The benches with the sequencer's gates carry `.option rshunt=1e12
+abstol=1e-10` and an internal step of at most 0.5 ns, without which some corners stopped with
+"timestep too small" (`doc/design_notes.md`).
+
+`signoff/pending` lists every figure not yet met: the two stretch rows above. CI prints it.
 
 ## The drawn core
 
@@ -151,18 +185,25 @@ The picture is made by `make layout-png` from the GDS that `make layout` writes.
 ## Running it
 
 You need ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE`
-(for the kit's PCells), Python 3 with the packages in `requirements.txt`, and `signoff`, the
-project's sign-off tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF
+(for the kit's PCells), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Icarus
+Verilog, Python 3 with the packages in `requirements.txt`, and `signoff`, the project's sign-off
+tool. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make typical` | runs the driver's main benches at the typical corner and prints their figures |
-| `make test` | builds the sizing tables and the core's layout, runs the measurement and rule-check tests, measures the layout rules, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | builds the sizing tables, the core's layout and the sequencer through the flow, runs the project's tests, measures the layout rules, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make seq` | runs the sequencer through the kit's OpenROAD flow (`flow/run.sh`): timing at the slow and fast corners, the router's violations, the gate-level testbench and reset test, and the gate netlist for ngspice in `build/seq/eurus_seq.spice` |
+| `make model` | runs the quiescent-current model at ss_cold and prints its figures |
+| `make plots` | runs the benches behind the datasheet's curves and writes them to `doc/plots/` (about 20 minutes) |
+| `make characterize` | runs every transistor bench on the all-schematic netlist, for the datasheet's schematic table |
+| `make datasheet` | writes the datasheet's tables from the last `signoff run` and `make characterize` |
+| `make seq-power` | simulates the sequencer's gate netlist alone at tt: enable delays, READY timing and its power-down current |
 | `make layout` | draws the core into `build/layout/eurus_core.gds` |
 | `make rules` | measures LU.b and the wide-metal spacing on the core's GDS |
 | `make layout-png` | writes the picture of the core to `doc/` |
-| `make powerdown` | runs the power-down benches at the typical corner |
+| `make powerdown` | runs the power-down and mode-change benches at the typical corner |
 | `make follower` | runs the follower benches at the typical corner |
 | `make tables` | writes the gm/ID tables used for sizing to `build/gmid/` |
 | `make polarity` | sweeps PA-PB with OUT held at VCM and prints the output-device currents |
@@ -174,13 +215,17 @@ OPEN means that everything that failed is on the pending list.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, the core and the top `eurus_driver` |
+| `spice/` | one hand-written subcircuit per block, the core, the analog part `eurus_analog` and the top `eurus_driver` |
+| `rtl/` | the power-up sequencer in SystemVerilog |
+| `flow/` | the sequencer's OpenROAD flow settings, constraints and report scripts |
+| `model/` | the quiescent-current model and its block decks |
 | `layout/` | the core's layout script and the project's own rule checks |
 | `benches/` | the testbenches that `signoff` runs, one per bench name of the limits file |
 | `benches/core/` | the bench of the core alone, for `signoff/eurus_core.toml` |
 | `benches/blocks/` | block testbenches used while sizing, each with its own configuration |
-| `eurus/` | the measurement code for settling, phase margin, start-up, wake-up and distortion |
+| `eurus/` | the measurement code for settling, phase margin, start-up, wake-up, mode change and distortion |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `scripts/` | the gm/ID sweep and the layout picture |
-| `tests/` | tests of the measurement code and the rule checks, test cases and planted faults |
-| `doc/` | the design review table, the design notes, the crossing results and the layout picture |
+| `scripts/` | the gm/ID sweep, the layout picture, the plots, the datasheet's tables and the netlist converter |
+| `tests/` | tests of the measurement code, the model, the plots and the rule checks, test cases and planted faults |
+| `tests/seq/` | the sequencer's testbench, reset test and the scripts that read its flow |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the crossing results and the layout picture |

@@ -179,3 +179,84 @@ raises the common source by 0.10 V, that device keeps 178 mV of Vsd, and the err
 A 1 um switch from the well to the common source cost 0.13 degrees of main-loop margin at ss_cold, and
 the 4 um switch kept costs 0.06 degrees. With the well lifted the spill device no longer lowers the
 gain error (4.48 % without it), but it holds PA and PB below 0.40 V at ss_hot, so it is kept.
+
+## Whole-circuit benches eight times slower with the sequencer's gates
+
+The first wake-up bench with the sequencer's gate netlist (13 flip-flops and 60 cells, about 550
+transistors) took 8 minutes at tt for 5 us with CLK at 20 MHz, where the bench without it took under a
+minute. Every clock edge through the gate netlist costs the solver about a second. The benches where
+the logic does not act (idle, function, swing, settle, hd3, the loop benches, the follower benches and
+pd_toggle) now instantiate `eurus_analog`, the analog part with EN and the mode line driven by the bench
+through 50 Ohm, as the sequencer holds them. Only start-up, wake-up, the mode change, the power-down
+current and the power-down sweep instantiate the whole `eurus_driver` with its gates, and the wake-up
+and mode-change benches were shortened to 2.8 and 4.8 us.
+
+## Timestep too small at the clock edges
+
+With the gate netlist in the top, runs stopped with "timestep too small" a fraction of a nanosecond
+into a clock edge, at a node that changed from run to run (READY, REF, IBIAS, CLK or a cell's internal
+node), in the wake-up, mode-change and power-down benches at some corners and not at others. The
+all-schematic netlist failed the same way, so the extracted core is not the cause. Each of these
+failed alone: reltol 1e-3, 2 ns clock edges, a piecewise-linear clock, a smooth tanh clock, the
+trapezoidal rule, backward Euler, a larger gmin, KLU, tighter pivoting, a sink without the kink at
+0 V, and the relaxed tolerances that the kit's maintainers suggest for large mixed netlists. Three
+settings together ran through: a shunt of 1 TOhm from every node to ground and a current tolerance of
+100 pA (`.option rshunt=1e12 abstol=1e-10`), and an internal step of at most 0.5 ns, so that the solver
+never meets an edge with a long step that it must cut by orders of magnitude. The mode-change bench
+still stopped once at ss_cold as MODE switched the preamplifier, and runs with a voltage tolerance
+of 10 uV as well (`vntol=1e-5`). The shunts draw about
+1 pA a node, far below every current measured, and only the benches with the gate netlist carry
+these settings.
+
+## Reset held from time zero in RTL
+
+With RST_N held low from time zero, the edge-triggered asynchronous reset in the RTL never fired, so
+READY and MODE stayed unknown in the testbench until the first release, while the gate-level models,
+which reset by level, showed nothing wrong. The inputs of both testbenches now start unknown and reset
+is asserted after time zero, so the reset sees an edge.
+
+## `$isunknown` on a concatenation
+
+Icarus returns 1 for `$isunknown` of a concatenation of known wires, so the first reset test counted all
+86 samples as unknown although every output was known. Each output is now tested alone.
+
+## FOL-to-MODE budget in the first constraints
+
+The first constraints put a 4 ns output delay on MODE and a 5 ns bound on FOL, which left 1 ns for FOL
+to MODE, and that path had only 0.40 ns of slack at the slow corner. The asynchronous ports now get a
+5 ns bound each way with no hold check and no output delay.
+
+## MODE hand-over one clock early
+
+The mode line's select switches two clocks after the release, one clock after the mode register first
+holds the synchronised FOL. Moved one clock earlier on a scratch copy of the RTL, it raced the mode
+register, and the testbench reported 7 failures.
+
+## Model decks slow on the extracted core
+
+The first block Monte Carlo of the model took 2.7 s a seed. Every operating point of the extracted core
+needed dynamic gmin stepping (about 450 Newton iterations), and each seed held two core instances. The
+decks now start from nodesets taken from one operating point of the blocks at rest, which brings an
+operating point down to 9 iterations. Each seed holds one core, and the replica's shift of VSN is taken
+out of Mn's and Mp's currents with the measured sensitivity to VSNI. The bench runs 200 seeds in about a
+minute on four processes.
+
+## Replica-sink fault that could not be drawn
+
+A replica sink drawn with three fingers stopped the layout script, because its placement fixes each
+device's finger count. The planted fault draws the replica sink in two fingers of 10 um instead of 8 um.
+
+## Replica chain above its budget
+
+At ss_cold the model gives 14.1 % sigma(Iq)/Iq. Of this, 12.3 % comes from the replica chain, against
+the plan's 6 %, and 7.2 % from the two error amplifiers together. The replica NMOS and the replica diode
+are single 0.8 um2 fingers, each with 4.4 mV threshold sigma at a gm/ID of 18 to 19, so each moves Iq by
+about 8 %, and the main loop does not split them. Every row holds (iq_mc_spread 0.122 against 0.25), so
+the circuit is unchanged. Several fingers each for the replica NMOS and the replica diode, with Mn's
+fingers raised to keep K, would bring the chain toward its budget.
+
+## rppd noise in the integrated totals
+
+In `.noise`, ngspice's integrated total for a whole OSDI device (`onoise_total_<device>` in `noise2`)
+reads wrong. An rppd gave 19.9 uV where its own noise sources add up to 8.7 uV. The spectra in `noise1`
+are right, so the model integrates those, and its deck first checks that rppd noise matches 4kTR.

@@ -1,0 +1,272 @@
+# eurus-driver datasheet
+
+eurus-driver is a class-AB output driver for the monitor pin of an optical-transceiver chip in IHP
+SG13G2. It carries the received-signal strength and the laser bias to the module controller. In its
+normal mode it is an inverting stage of gain -1 around VCM, set by two equal rppd resistors, and it
+drives 1 kOhm returned to VCM in parallel with 2 to 20 pF. A follower mode and a power-down mode are
+selected by logic pins, and a small sequencer tells the controller when OUT is valid.
+
+The output stage is a split-amplifier stage. Each output device (Mn and Mp) has its own error
+amplifier of small gain A, so an error amplifier's offset moves the quiescent current Iq by only
+A Vos / Vov. A replica of one error-amplifier half, with a scaled copy of Mn, sets Iq to 150 uA
+through a local loop. A preamplifier of about 17 dB in front of the two error amplifiers supplies the
+loop gain. Only sg13_lv devices, rppd resistors and cap_cmim capacitors are used.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| IN | input | signal input, 20 kOhm to the summing node in inverting mode |
+| OUT | output | driver output, 1 kOhm to VCM in parallel with 2 to 20 pF |
+| VCM | input | common-mode reference at VDD/2, gate current only |
+| IBIAS | bias | 10 uA drawn out of the pin by the chip's bias sink; cut from the driver in power-down |
+| PD | input | power-down, active high, acts without the clock |
+| FOL | input | follower mode, active high, synchronised to CLK |
+| CLK | input | housekeeping clock, 1 to 20 MHz; may be stopped |
+| RST_N | input | reset from the chip's power-on reset, active low, acts without the clock |
+| READY | output | high when OUT is valid |
+| VDD, VSS | supply | 1.14 to 1.32 V; also the sequencer's supply |
+| VDDO, VSSO | supply | Mn and Mp only; tie them to VDD and VSS on the chip |
+
+Every logic pin swings between VSS and VDD.
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| supply VDD | 1.14 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 85 | C |
+| load resistance to VCM | | 1 | | kOhm |
+| load capacitance | 2 | 10 | 20 | pF |
+| bias current drawn from IBIAS | | 10 | | uA |
+| source impedance of the VCM and load reference node | | | 5 | Ohm |
+| clock frequency | 1 | | 20 | MHz |
+
+The load returns to the same node as the VCM pin. Its current flows into that node, and through a
+100 Ohm reference it would feed back into the preamplifier's non-inverting input and turn the gain into
+-1.22. You must therefore feed the node from a source of 5 Ohm or less. Every testbench of the project
+does so, and draws IBIAS through a 10 uA sink with a 50 mV knee, as a real mirror would.
+
+## Modes and sequence
+
+| RST_N | PD | FOL | Mode | OUT | READY |
+|---|---|---|---|---|---|
+| high | low | low | inverting, OUT - VCM = -(IN - VCM) | driven | high after the settling count |
+| high | low | high | unity-gain follower, OUT = IN, from 0.15 V to VDD - 0.15 V | driven | high after the settling count |
+| high | high | either | power-down, leakage only | high impedance, held at VCM by the load | low |
+| low | either | either | reset, as power-down | high impedance | low |
+
+The analog enable is EN = !PD & RST_N, built from gates and without a clock. The driver therefore
+powers down at once when PD rises, even with CLK stopped, and it starts as soon as RST_N rises, before
+CLK runs. In power-down a transmission gate cuts the IBIAS pin from the internal tail gate line, so the
+chip's bias sink draws nothing through the driver. GN is clamped to VSS, GP to VDDO and the replica's
+sink gate VSN to VSS. The clamps only hold nodes whose error amplifiers are already off, and the
+replica loop restarts from zero at every wake-up.
+
+The clocked part of the sequencer only reports when OUT is valid. It leaves reset through a two-flop
+synchroniser of EN, and READY rises a fixed count of clocks (parameter `SETTLE_CYCLES`, 20 by default,
+1 us at 20 MHz) after that. READY falls at once with EN. FOL passes two synchronising flip-flops. A
+change of FOL while running drops READY, switches the preamplifier's mode line and raises READY again
+after the settling count, while EN stays high. Do not sample OUT while READY is low. While the clocked
+part is in reset, or while CLK has not yet run after a wake-up, the mode line follows FOL directly. In
+power-down the sequencer's clock is stopped by the kit's clock gate (sg13g2_lgcp_1), because its 13
+flip-flops would otherwise draw several uA at 20 MHz.
+
+At 1 MHz the default count gives READY 20 us after the release. Choose `SETTLE_CYCLES` for your clock
+so that the count lasts at least the wake-up time in the tables below.
+
+In follower mode a transmission gate moves the preamplifier's non-inverting input from VCM to IN. A
+complementary NMOS pair, folded into PA and PB through cascoded PMOS sources, takes over as the input
+common mode rises. The feedback network is not switched, so the main loop keeps its feedback factor of
+0.5 and its margin.
+
+## The gain A of the error amplifiers
+
+The quiescent-current error of one error amplifier is dIq/Iq = A Vos / Vov, where Vos is the
+amplifier's input-referred offset and Vov the output device's overdrive. With two independent offsets,
+sigma(dIq/Iq) = 2 sqrt2 A sigmaVos / Vov. At 1.2 V the output devices run near 0.1 V of overdrive. For
+a spread of at most 25 % with sigmaVos = 2.5 mV, A may be at most 3.5, so A = 3. A is set by a gm ratio,
+A = gm_pair / (2 gm_diode), because each side of the PMOS pair drives one NMOS diode and the gate sees
+half of PA - PB. A = 3 therefore needs gm_pair = 6 gm_diode, and with the pair in weak inversion each
+half-tail carries about 3.4 times its diode's current.
+
+The input common mode is 0.57 V at the low supply, so each pair must fit its Vsg and its tail's
+saturation voltage into that at slow, 0 C. The pairs therefore run in weak inversion on single-device
+tails.
+
+The model bench (`model`, ss_cold, core extracted, 200 block Monte Carlo seeds) measures the gains and
+spreads that enter this argument. Its figures are in the model table below, and the ones that bear
+on A are these.
+
+| Quantity | ea_n | ea_p |
+|---|---|---|
+| A, from PA-PB to the output gate | 3.16 | 2.65 |
+| sigma Vos, input-referred | 1.50 mV | 2.00 mV |
+| gm/ID of the output device | 18.4 /V | 21.6 /V |
+| effective Vov, 2 / (gm/ID) | 109 mV | 92.5 mV |
+
+The main loop balances the two error amplifiers against each other, so their offsets move Iq by
+k_n k_p (Vos_n + Vos_p) / (k_n + k_p) with k = A (gm/ID), and not by the sum of both. The replica chain is
+common to both amplifiers and is not split. The model's spread is 14.1 % in all, of which 7.2 %
+comes from the two amplifiers and 12.3 % from the replica chain. The specification's unsplit bound,
+2 sqrt2 A sigmaVos / Vov with the larger A and offset, gives 16.4 %. The transistor Monte Carlo
+(`idle`, 100 samples, ss_cold, extracted core) gives 12.7 %, and the model's mean of 157.3 uA lies 1.3 % from the transistors' 159.4 uA.
+
+## Characterization
+
+Each table below comes from one run on the commit that added it. The model table is the `model` bench
+at ss_cold. The extracted table is `signoff run signoff/eurus.toml`, in which every bench simulates the
+drawn core extracted (capacitance only) with the bias cell, the preamplifier and the enable inverters
+as schematics (the sign-off tool labels such a row "met on the schematic"). The schematic table is
+`make characterize`, the same benches with every block a schematic with estimated wire loads. Min and
+max are taken over the four corners (tt, ss_cold, ss_hot, ff_cold) and any swept load or supply of the
+row, typical is the tt value, and the margin is the distance of the worst value from the limit (negative
+when missed). A row with samples gives one statistic at its corner, so its min and max are that value
+or, for a 3 sigma row, mean minus and plus 3 sigma. Stretch rows gate nothing. The sequencer's rows
+(`seq_*`) come from the same run but judge the RTL, the routed gate netlist and the flow's timing
+reports, not the core. The schematic run leaves out the mismatch rows and the benches clocked at
+20 MHz (wake-up, mode change and power-down current), which were run on the extracted core only.
+`make datasheet` writes these tables from the two runs.
+
+<!-- begin tables: generated by scripts/datasheet_tables.py, do not edit by hand -->
+
+### Model
+
+| Row | Limit | Min | Typical | Max | Unit | Margin | Run |
+|---|---|---|---|---|---|---|---|
+| model_mean | at least 75, at most 260 | 157.3 |  | 157.3 | uA | 82.29 | `model` |
+| model_spread | at most 0.25 | 0.1411 |  | 0.1411 |  | 0.1089 | `model` |
+| model_yield (stretch) | at least 0.99 | 0.9998 |  | 0.9998 |  | 0.0098 | `model` |
+
+| Figure | Value | Unit | Run |
+|---|---|---|---|
+| output offset sigma | 1.486 | mV | `model` at ss_cold |
+| closed-loop output impedance at DC | 10.98 | Ohm | `model` at ss_cold |
+| closed-loop output impedance at 1 MHz | 22.34 | Ohm | `model` at ss_cold |
+| output noise, an estimate summed from .noise contributions | 315.7 | uV rms | `model` at ss_cold |
+
+### Schematic
+
+| Row | Limit | Min | Typical | Max | Unit | Margin | Run |
+|---|---|---|---|---|---|---|---|
+| iq_nominal | at least 135, at most 165 | 153.1 | 153.1 | 153.1 | uA | 11.86 | `idle` |
+| function_typ | at most 6 | 2.664 | 2.664 | 2.664 | % | 3.336 | `function` |
+| function | at most 6 | 2.25 | 2.664 | 3.295 | % | 2.705 | `function` |
+| swing | at most 6 | 1.749 | 2.383 | 3.139 | % | 2.861 | `swing` |
+| settle | at most 150 | 77.32 | 94.42 | 121 | ns | 29.04 | `settle` |
+| pm_main | at least 50 | 65.04 | 69.27 to 78.76 | 79.6 | deg | 15.04 | `loop` |
+| pm_replica | at least 50 | 78.19 | 81.27 to 81.32 | 90.47 | deg | 28.19 | `rloop` |
+| startup | at most 2 | 0.5842 | 0.5842 | 0.7456 | us | 1.254 | `startup` |
+| supply | at most 600 | 500.7 | 500.7 | 500.7 | uA | 99.27 | `idle` |
+| hd3 (stretch) | at most -50 | -37.54 | -37.54 | -37.54 | dBc | -12.46 | `hd3` |
+| pd_toggle_iq | at most 1 | 0 | 0 | 0 | % | 1 | `pd_toggle` |
+| pd_toggle_out | at most 1 | 0 | 0 | 0 | mV | 1 | `pd_toggle` |
+| pd_sweep_vddo | at most 1 | 6.198e-05 | 0.001722 | 0.006856 | uA | 0.9931 | `pd_sweep` |
+| pd_sweep_vsso | at most 1 | 0.0001097 | 0.005442 | 0.0132 | uA | 0.9868 | `pd_sweep` |
+| reset_iq | at most 1 | 0.002912 | 0.008698 | 0.01537 | uA | 0.9846 | `startup` |
+| follower | at most 6 | 2.651 | 3.268 | 4.023 | % | 1.977 | `follower` |
+| fol_loop | at least 50 | 64.61 | 69.03 to 79.67 | 80.6 | deg | 14.61 | `fol_loop` |
+
+### Extracted core
+
+| Row | Limit | Min | Typical | Max | Unit | Margin | Run |
+|---|---|---|---|---|---|---|---|
+| iq_nominal | at least 135, at most 165 | 153.6 | 153.6 | 153.6 | uA | 11.44 | `idle` |
+| iq_window | at least 0.95 | 1 |  | 1 |  | 0.05 | `idle`, 100 samples |
+| iq_mc_mean | at least 75, at most 260 | 159.4 |  | 159.4 | uA | 84.4 | `idle`, 100 samples |
+| iq_mc_spread | at most 0.25 | 0.1268 |  | 0.1268 |  | 0.1232 | `idle`, 100 samples |
+| function_typ | at most 6 | 2.665 | 2.665 | 2.665 | % | 3.335 | `function` |
+| function | at most 6 | 2.249 | 2.665 | 3.306 | % | 2.694 | `function` |
+| swing | at most 6 | 1.744 | 2.379 | 3.134 | % | 2.866 | `swing` |
+| settle | at most 150 | 77.82 | 94.92 | 121.5 | ns | 28.54 | `settle` |
+| pm_main | at least 50 | 59.6 | 63.42 to 68.53 | 70.2 | deg | 9.597 | `loop` |
+| pm_replica | at least 50 | 75.3 | 79.13 to 79.18 | 88.71 | deg | 25.3 | `rloop` |
+| startup | at most 2 | 0.608 | 0.608 | 0.7549 | us | 1.245 | `startup` |
+| offset | at least -15, at most 15 | -4.346 | -4.346 to 4.216 | 4.216 | mV | 10.65 | `idle`, 50 samples |
+| supply | at most 600 | 501.2 | 501.2 | 501.2 | uA | 98.85 | `idle` |
+| hd3 (stretch) | at most -50 | -37.72 | -37.72 | -37.72 | dBc | -12.28 | `hd3` |
+| pm_main_mc | at least 50 | 56.43 |  | 62.71 | deg | 6.431 | `loop`, 30 samples |
+| pd_current | at most 1 | 0.2201 | 0.3094 | 0.5482 | uA | 0.4518 | `pd_current` |
+| pd_current_target (stretch) | at most 0.1 | 0.3094 | 0.3094 | 0.3094 | uA | -0.2094 | `pd_current` |
+| wake | at most 2 | 0.4148 | 0.4148 | 0.5679 | us | 1.432 | `wake` |
+| pd_toggle_iq | at most 1 | 0 | 0 | 0 | % | 1 | `pd_toggle` |
+| pd_toggle_out | at most 1 | 0 | 0 | 0 | mV | 1 | `pd_toggle` |
+| pd_sweep_vddo | at most 1 | 0.0001487 | 0.001743 | 0.00689 | uA | 0.9931 | `pd_sweep` |
+| pd_sweep_vsso | at most 1 | 0.0001097 | 0.005442 | 0.0132 | uA | 0.9868 | `pd_sweep` |
+| wake_ready | at least 0 | 0.4932 | 0.646 | 0.646 | us | 0.4932 | `wake` |
+| supply_clocked | at most 600 | 509.2 | 509.2 | 509.2 | uA | 90.84 | `wake` |
+| reset_iq | at most 1 | 0.008184 | 0.01461 | 0.02407 | uA | 0.9759 | `startup` |
+| mode_ready_lead | at least 0 | 1.985 | 2.756 | 4.496 | ns | 1.985 | `mode_change` |
+| mode_ready_margin | at least 0 | 0.6186 | 0.6649 | 0.6885 | us | 0.6186 | `mode_change` |
+| follower | at most 6 | 2.646 | 3.264 | 4.019 | % | 1.981 | `follower` |
+| fol_loop | at least 50 | 59.14 | 63.49 to 69.83 | 71.26 | deg | 9.135 | `fol_loop` |
+| fol_offset | at least -15, at most 15 | -5.518 | -5.518 to 5.916 | 5.916 | mV | 9.084 | `fol_offset`, 50 samples |
+| seq_failures | at most 0 | 0 | 0 | 0 |  | 0 | `seq_check` |
+| seq_checks | at least 5000 | 7102 | 7102 | 7102 |  | 2102 | `seq_check` |
+| seq_unknown_outputs | at most 0 | 0 | 0 | 0 |  | 0 | `seq_check` |
+| seq_route_drc | at most 0 | 0 | 0 | 0 |  | 0 | `seq_flow` |
+| seq_setup_slow | at least 0 | 3.631 | 3.631 | 3.631 | ns | 3.631 | `seq_flow` |
+| seq_hold_slow | at least 0 | 0.2946 | 0.2946 | 0.2946 | ns | 0.2946 | `seq_flow` |
+| seq_setup_fast | at least 0 | 4.43 | 4.43 | 4.43 | ns | 4.43 | `seq_flow` |
+| seq_hold_fast | at least 0 | 0.1244 | 0.1244 | 0.1244 | ns | 0.1244 | `seq_flow` |
+| seq_gate_failures | at most 0 | 0 | 0 | 0 |  | 0 | `seq_flow` |
+| seq_gate_unknown_outputs | at most 0 | 0 | 0 | 0 |  | 0 | `seq_flow` |
+
+<!-- end tables -->
+
+## Curves
+
+Each plot is made by `make plots` (`scripts/plots.py`), which runs the named bench through `signoff sim`
+on the extracted core and says in its footnote which bench, corner and sample count it shows.
+
+![Transfer curve](plots/transfer_curve.png)
+
+The transfer curve at tt and ss_hot (1.2 V and 1.14 V) with its deviation from the ideal gain of -1.
+
+![Step response](plots/step_response.png)
+
+The 0.4 V step into 10 pF (`settle`) at tt, ss_hot and ff_cold.
+
+![Loop gain](plots/loop_gain.png)
+
+The main loop's return ratio over 2 to 20 pF (`loop`) at ff_cold, the corner with the least margin.
+
+![Iq over mismatch](plots/iq_mc_hist.png)
+
+Iq over 100 mismatch samples at ss_cold (`idle`), with the model's 10,000 samples scaled to the same
+count.
+
+![Wake-up](plots/wake_up.png)
+
+Wake-up from power-down with CLK at 20 MHz (`wake`, tt): Iq, OUT and READY.
+
+![Mode change](plots/mode_change.png)
+
+A change of FOL while running (`mode_change`, tt): READY falls, OUT moves from the inverted to the
+followed input, and READY rises again after the settling count.
+
+## Layout
+
+The core (both error amplifiers, the replica and the output pair) is drawn by `layout/eurus_core.py`
+from the kit's PCells and measures 226.2 by 170.0 um (0.0385 mm2, from the LVS and extraction of
+`signoff run signoff/eurus_core.toml`). The error-amplifier pairs are
+common-centroid (ABBA), the replica's pair device sits beside the ea_n pair that it copies, and every
+ratio of Mn and Mp to their diodes and replica copy is a count of identical fingers in one row.
+
+![Layout of eurus_core](eurus_core_layout.png)
+
+## Known limits
+
+- The third harmonic (a stretch row) misses its -50 dBc goal at 0.6 Vpp and 1 MHz, at -37.7 dBc at tt.
+  At the output ends the off device is cut fully, so each half-cycle restarts it from cut-off. Floors
+  of 1 and 2 uA for the off device were tried, and neither is kept, because the 2 uA floor cost swing
+  and settling margin at ss_hot and the 1 uA floor gained nothing.
+- With CLK running at 20 MHz in power-down, the clock gate's clock input still switches, and the
+  driver draws 0.31 uA at tt against the 0.1 uA design target (the row is at most 1 uA). Stop CLK in
+  power-down to reach leakage only.
+- The core measures 226 by 170 um, over the 150 by 150 um budget of the plan.
+- The replica chain gives most of the quiescent current's spread over mismatch (see the derivation
+  above). Its single-finger replica NMOS and replica diode are the first devices to enlarge if the
+  window must be tighter.
+- The mode line follows FOL directly only while the clocked part is in reset. With CLK stopped after
+  the driver has run, a change of FOL is not seen until CLK runs again.
