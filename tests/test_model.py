@@ -125,7 +125,7 @@ def test_flat_noise_over_the_band():
 
 
 def test_block_noise_sums_device_totals_by_block():
-    frequency, blocks = block_noise(CASES / "model_noise.raw")
+    frequency, blocks = block_noise(CASES / "model_noise_raw.txt")
     assert list(frequency) == [1e3, 1e6, 1e9]
     assert blocks["xpre"] == pytest.approx([5e-8] * 3)
     assert blocks["xcore"] == pytest.approx([2e-8] * 3)
@@ -163,11 +163,11 @@ def test_ngspice_errors_are_found():
 
 def test_garbled_raw_file_fails():
     with pytest.raises(SimulationError):
-        read_raw(CASES / "model_noise_garbled.raw", ["frequency", "onoise_spectrum"])
+        read_raw(CASES / "model_noise_garbled_raw.txt", ["frequency", "onoise_spectrum"])
 
 
 def test_raw_file_names_with_spaces():
-    raw = read_raw(CASES / "model_noise.raw", ["frequency", "onoise_n.xpre.xrin.nr1_body thermal noise"])
+    raw = read_raw(CASES / "model_noise_raw.txt", ["frequency", "onoise_n.xpre.xrin.nr1_body thermal noise"])
     assert raw["onoise_n.xpre.xrin.nr1_body thermal noise"] == pytest.approx([4e-8] * 3)
 
 
