@@ -204,8 +204,15 @@ for name, cell, parameters in json.loads(sys.argv[2]):
 
 def make_pcells(requests, folder):
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+    # Give the PCells a temporary folder of this build's own
+    # The kit's library writes and deletes fixed file names in TMPDIR, so two builds at once
+    # (two layout faults in one sign-off run) would delete each other's files.
+    scratch = folder / "pcell_tmp"
+    scratch.mkdir(exist_ok=True)
+    environment = dict(os.environ, TMPDIR=str(scratch), TMP=str(scratch), TEMP=str(scratch))
     result = subprocess.run([python, "-c", PCELL_SCRIPT, str(KIT), json.dumps(requests), str(folder)],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, env=environment)
     if result.returncode != 0:
         raise SystemExit(f"error: the kit's PCells failed:\n{result.stderr}")
     cells = {}
