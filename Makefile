@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables layout seq seq-power rules layout-png pytest signoff pending test typical powerdown follower polarity crossings model plots characterize datasheet clean
+.PHONY: all tables layout seq cosim seq-power rules layout-png pytest signoff pending test typical powerdown follower polarity crossings model plots characterize datasheet clean
 
-all: tables layout seq
+all: tables layout seq cosim
 
 # sizing tables from sg13_lv sweeps
 tables:
@@ -19,6 +19,19 @@ layout:
 # the sequencer through the stock flow: timing and routing reports, gate-level checks, netlist for ngspice
 seq:
 	flow/run.sh
+
+# the sequencer's gate netlist as an Icarus image for d_cosim in the wake and mode_change benches
+# (after make seq)
+SEQ_NETLIST := build/seq/orfs/results/ihp-sg13g2/eurus_seq/base/6_final.v
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+cosim: build/cosim/eurus_seq.vvp
+
+# The kit's models carry specify blocks that Icarus reports as unsupported, so its messages go to a log.
+build/cosim/eurus_seq.vvp: benches/eurus_seq_cosim.v $(SEQ_NETLIST)
+	@mkdir -p build/cosim
+	iverilog -g2012 -s eurus_seq_cosim -o $@ benches/eurus_seq_cosim.v $(SEQ_NETLIST) \
+		$(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v 2> build/cosim/iverilog.log \
+		|| { grep -v "sorry: ifnone" build/cosim/iverilog.log; rm -f $@; exit 1; }
 
 # the sequencer's gate netlist on the kit's transistors at tt, 1.2 V (about 7 min, after make seq)
 seq-power:
