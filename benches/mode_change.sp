@@ -2,10 +2,10 @@ eurus mode change
 .param cload=10p clk_period=50n
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/sequencer_pins.spice
-.include $ROOT/spice/eurus_driver.spice
+.include $ROOT/benches/driver_cosim.spice
 
 * shunt every node through 1 TOhm and converge currents to 100 pA and voltages to 10 uV
-* With the gate netlist in the run, tighter tolerances stopped runs at some corners with
+* With the kit's cells in the run, tighter tolerances stopped runs at some corners with
 * "timestep too small". The shunts draw about 1 pA a node, far below the currents measured here.
 .option rshunt=1e12 abstol=1e-10 vntol=1e-5
 
@@ -20,15 +20,15 @@ vin INSRC 0 {vdd/2 + 0.1}
 rin INSRC IN 50
 
 * driver and load
-xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL CLK RST_N READY eurus_driver
+xdut IN OUT REF IBIAS VDD 0 VDDO VSSO PD FOL CLK RST_N READY eurus_driver_cosim
 rload OUT REF 1k
 cload OUT REF {cload}
 
 .control
 set num_threads=1
-save v(fol) v(ready) v(out) v(in) v(xdut.mode)
+save v(fol) v(out) v(in) v(vdd) v(xdut.en) v(xdut.mode) v(ready) v(xdut.en_bridge) v(xdut.mode_bridge) v(xdut.ready_bridge)
 * cap the internal step at 0.5 ns, because steps cut short at a clock edge from a longer one stopped runs
 tran 2n 4.8u 0 0.5n
-write mode_change.raw v(fol) v(ready) v(out) v(in) v(xdut.mode)
+write mode_change.raw v(fol) v(out) v(in) v(vdd) v(xdut.en) v(xdut.mode) v(ready) v(xdut.en_bridge) v(xdut.mode_bridge) v(xdut.ready_bridge)
 .endc
 .end
