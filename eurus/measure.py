@@ -111,6 +111,56 @@ def mode_switching(time, mode, ready, out, tolerance=0.01):
     return results
 
 
+def midrail_dwell(time, signal, supply, low=0.2, high=0.8):
+    """Longest stretch, and its start, that a piecewise-linear signal spends between low and high fractions of the supply."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.size != signal.size:
+        raise MeasurementError("the logic trace is too short or differs in length from its time axis")
+    if not supply > 0:
+        raise MeasurementError(f"the supply of {supply:.3g} V gives no logic levels")
+    bottom, top = low * supply, high * supply
+
+    # band crossings on every segment, as fractions of the segment
+    first, last = signal[:-1], signal[1:]
+    change = last - first
+    flat = change == 0
+    step = np.where(flat, 1.0, change)
+    enter = np.where(flat, 0.0, np.minimum((bottom - first) / step, (top - first) / step))
+    leave = np.where(flat, 1.0, np.maximum((bottom - first) / step, (top - first) / step))
+    enter = np.clip(enter, 0.0, 1.0)
+    leave = np.clip(leave, 0.0, 1.0)
+    inside = np.where(flat, (first >= bottom) & (first <= top), enter <= leave)
+    span = np.diff(time)
+    starts = time[:-1] + enter * span
+    ends = time[:-1] + leave * span
+
+    # join segments whose in-band stretches meet at a sample
+    longest, longest_start = 0.0, time[0]
+    run_start, previous = None, -2
+    for index in np.flatnonzero(inside):
+        if previous != index - 1 or leave[previous] < 1.0 or enter[index] > 0.0:
+            run_start = starts[index]
+        previous = index
+        if ends[index] - run_start > longest:
+            longest, longest_start = ends[index] - run_start, run_start
+    return longest, longest_start
+
+
+def check_logic_levels(time, signals, supply, limit=5e-9, low=0.2, high=0.8):
+    """Longest mid-rail stretch of every logic net, failing when one lasts longer than limit (an unknown level or a stuck bridge)."""
+    if not signals:
+        raise MeasurementError("no logic net to check")
+    dwells = {}
+    for name, signal in signals.items():
+        dwell, start = midrail_dwell(time, signal, supply, low, high)
+        if dwell > limit:
+            raise MeasurementError(f"{name} stays between {low:g} and {high:g} VDD for {dwell * 1e9:.1f} ns from "
+                                   f"{start * 1e6:.4f} us (limit {limit * 1e9:g} ns): an unknown level or a stuck bridge")
+        dwells[name] = dwell
+    return dwells
+
+
 def worst(values, key):
     """The entry with the largest value of key."""
     if not values:

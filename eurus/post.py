@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from eurus.measure import (MeasurementError, first_edge, harmonic_dbc, least, loop_margin, mode_switching,
-                           settle_after, step_settling, wake_settling, worst)
+from eurus.measure import (MeasurementError, check_logic_levels, first_edge, harmonic_dbc, least, loop_margin,
+                           mode_switching, settle_after, step_settling, wake_settling, worst)
 from eurus.waveform import RawFileError, read_traces
 
 
@@ -61,8 +61,21 @@ def startup(folder):
     return figures
 
 
+# sequencer outputs on both sides of their buffers
+LOGIC_NETS = ["v(xdut.en)", "v(xdut.mode)", "v(ready)",
+              "v(xdut.en_bridge)", "v(xdut.mode_bridge)", "v(xdut.ready_bridge)"]
+
+
+def logic_levels(traces):
+    supply = float(np.median(traces["v(vdd)"]))
+    dwells = check_logic_levels(traces["time"], {name: traces[name] for name in LOGIC_NETS}, supply)
+    for name, dwell in dwells.items():
+        print(f"{name} spends at most {dwell * 1e9:.2f} ns between 0.2 and 0.8 VDD", file=sys.stderr)
+
+
 def wake(folder):
-    traces = read_traces(folder / "wake.raw", ["time", "v(pd)", "iq", "v(out)", "v(ready)"])
+    traces = read_traces(folder / "wake.raw", ["time", "v(pd)", "iq", "v(out)", "v(vdd)"] + LOGIC_NETS)
+    logic_levels(traces)
     release, results = wake_settling(traces["time"], traces["v(pd)"], {"iq": traces["iq"], "out": traces["v(out)"]})
     if results["iq"]["final"] <= 0:
         raise MeasurementError(f"final quiescent current {results['iq']['final']:.3g} A is not positive")
@@ -82,7 +95,8 @@ def wake(folder):
 
 
 def mode_change(folder):
-    traces = read_traces(folder / "mode_change.raw", ["time", "v(fol)", "v(ready)", "v(out)"])
+    traces = read_traces(folder / "mode_change.raw", ["time", "v(fol)", "v(out)", "v(vdd)"] + LOGIC_NETS)
+    logic_levels(traces)
     results = mode_switching(traces["time"], traces["v(fol)"], traces["v(ready)"], traces["v(out)"])
     for entry in results:
         kind = "rise" if entry["sign"] > 0 else "fall"

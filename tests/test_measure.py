@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from eurus.measure import MeasurementError, harmonic_dbc, least, loop_margin, step_settling, worst
-from eurus.measure import first_edge, leave_after, mode_switching, wake_settling
+from eurus.measure import check_logic_levels, first_edge, leave_after, midrail_dwell, mode_switching, wake_settling
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -245,3 +245,136 @@ def test_edge_and_band_helpers():
     assert leave_after(time, signal, 0, 0.0, 0.5) == pytest.approx(0.301e-6, abs=1e-9)
     with pytest.raises(MeasurementError):
         leave_after(time, signal, 0.75e-6, 0.0, 0.5)
+
+
+# logic levels of the sequencer's outputs
+
+LOGIC_NETS = ["v(xdut.en)", "v(xdut.mode)", "v(ready)",
+              "v(xdut.en_bridge)", "v(xdut.mode_bridge)", "v(xdut.ready_bridge)"]
+
+
+def write_raw(path, traces):
+    """Write traces as an ngspice ASCII raw file."""
+    names = list(traces)
+    lines = ["Title: synthetic record for the measurement tests", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(traces['time'])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(traces["time"])):
+        lines.append(f" {point}\t{traces['time'][point]:.12e}")
+        lines += [f"\t{traces[name][point]:.12e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def logic_record(plateau=None, net="v(xdut.ready_bridge)"):
+    """A wake-up with clean 100 ps edges: PD falls at 0.3 us, EN rises with it, READY 1.1 us later; optionally a 20 ns mid-rail plateau on one net."""
+    time = np.linspace(0, 2.8e-6, 28001)
+    pd = np.interp(time, [0, 0.3e-6, 0.301e-6, 2.8e-6], [1.2, 1.2, 0, 0])
+    en = np.interp(time, [0, 0.3015e-6, 0.3016e-6, 2.8e-6], [0, 0, 1.2, 1.2])
+    ready = np.interp(time, [0, 1.4e-6, 1.4001e-6, 2.8e-6], [0, 0, 1.2, 1.2])
+    traces = {"time": time, "v(pd)": pd,
+              "iq": np.where(time > 0.3e-6, 150e-6 * (1 + np.exp(-np.clip(time - 0.3e-6, 0, None) / 80e-9)), 0.0),
+              "v(out)": np.where(time > 0.3e-6, 0.3 + 0.3 * np.exp(-np.clip(time - 0.3e-6, 0, None) / 60e-9), 0.6),
+              "v(vdd)": np.full_like(time, 1.2),
+              "v(xdut.en)": en, "v(xdut.mode)": np.zeros_like(time), "v(ready)": ready,
+              "v(xdut.en_bridge)": en.copy(), "v(xdut.mode_bridge)": np.zeros_like(time),
+              "v(xdut.ready_bridge)": ready.copy()}
+    if plateau is not None:
+        stuck = (time >= plateau) & (time < plateau + 20e-9)
+        traces[net] = np.where(stuck, 0.6, traces[net])
+    return traces
+
+
+def test_midrail_dwell_of_a_ramp():
+    time = np.linspace(0, 100e-9, 1001)
+    rising = np.interp(time, [0, 40e-9, 50e-9, 100e-9], [0, 0, 1.2, 1.2])
+    dwell, start = midrail_dwell(time, rising, 1.2)
+    assert dwell == pytest.approx(6e-9, rel=1e-3)
+    assert start == pytest.approx(42e-9, rel=1e-3)
+    dwell, _ = midrail_dwell(time, 1.2 - rising, 1.2)
+    assert dwell == pytest.approx(6e-9, rel=1e-3)
+    print("a 10 ns edge to 1.2 V spends 6 ns between 0.2 and 0.8 VDD, and ends mid-rail against a 4 V supply")
+    dwell, start = midrail_dwell(time, rising, 4.0)
+    assert start == pytest.approx(40e-9 + 10e-9 * 0.8 / 1.2, rel=1e-3)
+    assert dwell == pytest.approx(100e-9 - start, rel=1e-3)
+
+
+def test_midrail_dwell_jumping_over_the_band():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    dwell, start = midrail_dwell(time, np.array([0.0, 0.0, 1.2, 1.2]), 1.2)
+    assert dwell == pytest.approx(0.6e-9)
+    assert start == pytest.approx(1.2e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_longest_plateau_in_both_orders(order):
+    time = np.linspace(0, 200e-9, 20001)
+    plateaus = [(30e-9, 3e-9), (120e-9, 8e-9)]
+    first, second = [plateaus[index] for index in order]
+    starts = [40e-9, 140e-9]
+    signal = np.zeros_like(time)
+    for begin, (_, length) in zip(starts, (first, second)):
+        signal[(time >= begin) & (time < begin + length)] = 0.6
+    dwell, start = midrail_dwell(time, signal, 1.2)
+    longest = max(first[1], second[1])
+    assert dwell == pytest.approx(longest, abs=0.05e-9)
+    assert start == pytest.approx(starts[[first[1], second[1]].index(longest)], abs=0.05e-9)
+
+
+def test_clean_edges_pass_the_logic_check():
+    traces = logic_record()
+    dwells = check_logic_levels(traces["time"], {name: traces[name] for name in LOGIC_NETS}, 1.2)
+    assert set(dwells) == set(LOGIC_NETS)
+    assert max(dwells.values()) < 0.1e-9
+
+
+@pytest.mark.parametrize("net", ["v(ready)", "v(xdut.mode_bridge)"])
+def test_midrail_plateau_fails_the_logic_check(net):
+    traces = logic_record(plateau=1.0e-6, net=net)
+    with pytest.raises(MeasurementError, match="stays between"):
+        check_logic_levels(traces["time"], {name: traces[name] for name in LOGIC_NETS}, 1.2)
+    short = logic_record(plateau=1.0e-6, net=net)
+    short[net] = np.where((short["time"] >= 1.0e-6 + 4e-9) & (short["time"] < 1.0e-6 + 20e-9), 0.0, short[net])
+    check_logic_levels(short["time"], {name: short[name] for name in LOGIC_NETS}, 1.2)
+
+
+def test_logic_check_without_nets_fails():
+    with pytest.raises(MeasurementError):
+        check_logic_levels(np.linspace(0, 1e-6, 11), {}, 1.2)
+    with pytest.raises(MeasurementError):
+        midrail_dwell(np.linspace(0, 1e-6, 11), np.zeros(11), 0.0)
+
+
+def test_wake_post_with_clean_logic(tmp_path):
+    print("post step on a synthetic wake-up with clean logic edges")
+    write_raw(tmp_path / "wake.raw", logic_record())
+    code, figures, message = post("wake", tmp_path)
+    assert code == 0, message
+    assert figures["ready_us"] == pytest.approx(1.0995, abs=1e-3)
+    assert figures["out_final_v"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["wake_out_us"] == pytest.approx(0.06 * math.log(100), rel=0.02)
+    assert "idd_run_ua" not in figures
+
+
+def test_wake_post_with_midrail_plateau_fails(tmp_path):
+    write_raw(tmp_path / "wake.raw", logic_record(plateau=2.0e-6, net="v(xdut.ready_bridge)"))
+    code, figures, message = post("wake", tmp_path)
+    assert code != 0 and figures == {}
+    assert "v(xdut.ready_bridge) stays between" in message
+
+
+def test_wake_post_without_a_logic_trace_fails(tmp_path):
+    shutil.copy(CASES / "wake_without_mode_raw.txt", tmp_path / "wake.raw")
+    code, figures, message = post("wake", tmp_path)
+    assert code != 0 and figures == {}
+    assert "v(xdut.mode) missing" in message
+
+
+def test_mode_change_post_without_a_logic_trace_fails(tmp_path):
+    traces = logic_record()
+    traces["v(fol)"] = traces.pop("v(pd)")
+    del traces["v(xdut.en_bridge)"]
+    write_raw(tmp_path / "mode_change.raw", traces)
+    code, figures, message = post("mode_change", tmp_path)
+    assert code != 0 and figures == {}
+    assert "v(xdut.en_bridge) missing" in message
