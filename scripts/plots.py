@@ -32,9 +32,6 @@ MOST_BYTES = 100_000
 OUTPUT_MARGIN_V = 0.15
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 
-# a run summary of signoff sim that holds figures, not a fault
-FIGURES = re.compile(r"\w+=[^,]*(, \w+=[^,]*)*( and \d+ more)?")
-
 
 class PlotError(RuntimeError):
     """A run, file or trace that a plot needs and does not have."""
@@ -44,17 +41,6 @@ class PlotError(RuntimeError):
 
 def relative(path):
     return os.path.relpath(path, ROOT)
-
-
-def faults(lines, benches):
-    """The run summaries of signoff sim's output that report a fault instead of figures."""
-    found = []
-    for line in lines:
-        label, separator, summary = line.partition(": ")
-        if separator and label.split(" ", 1)[0] in benches and not line.startswith("row "):
-            if not FIGURES.fullmatch(summary.strip()):
-                found.append(line)
-    return found
 
 
 def simulate(name, benches, corners, options, config=CONFIG, samples=None, at=(), runs=1):
@@ -85,13 +71,15 @@ def simulate(name, benches, corners, options, config=CONFIG, samples=None, at=()
             print(f"  {line.rstrip()}", flush=True)
         code = process.wait()
 
-    # A missed limit gives exit 1 as well, and its runs are still plotted.
-    broken = faults(lines, benches)
-    if code not in (0, 1) or broken:
-        reason = broken[0] if broken else (lines[-1] if lines else "no output")
+    # Judge the run by its exit status here and by its raw files where each plot reads them
+    # A missed limit gives exit 1 as well, and its runs are still plotted. A run that faulted leaves
+    # no raw file or a broken one, which stops the plot that needs it.
+    if code not in (0, 1):
+        reason = lines[-1] if lines else "no output"
         raise PlotError(f"signoff sim of {' '.join(benches)} failed (exit {code}): {reason}; see {relative(log)}")
     if code == 1:
-        print(f"plots: {name}: a row is outside its limit; the runs are plotted as they are", flush=True)
+        print(f"plots: {name}: exit 1, a row outside its limit or a run that faulted; "
+              "every raw file is checked as it is read", flush=True)
     return out / "spec"
 
 

@@ -47,26 +47,6 @@ def output(tmp_path, monkeypatch):
     return tmp_path / "plots"
 
 
-# signoff's output
-
-def test_figures_are_no_fault():
-    print("reading run summaries that hold figures")
-    lines = ["loop ff_cold cload=2p: pm_fb_deg=81.39, crossover_fb_mhz=9.3973, pm_deg=68.149",
-             "idle ss_cold mismatch: iq_ua=113.72..193.07(sigma 17.1), vos_mv=-3.5..3.2(sigma 1.77)",
-             "row pm_main, met on the schematic: 59.5967 deg (at least 50) at ff_cold cload=20p; 7 values",
-             "Not a sign-off. Schematic of sg13g2_inv_1, eurus_bias; runs in build/plots/loop_gain/spec"]
-    assert plots.faults(lines, ["loop", "idle"]) == []
-
-
-def test_faults_are_found():
-    print("reading run summaries that report faults")
-    lines = ["settle tt: ngspice: timestep too small; see build/plots/step_response/spec/settle/tt/run.log",
-             "idle ss_cold mismatch: 3 of 100 runs failed: ngspice: singular matrix; see run.log",
-             "wake tt: no line 'name = number' was printed",
-             "settle ff_cold: settle_ns=77.822"]
-    assert len(plots.faults(lines, ["settle", "idle", "wake"])) == 3
-
-
 # run folders
 
 def test_conditions_from_the_deck(tmp_path):
