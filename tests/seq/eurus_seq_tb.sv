@@ -2,13 +2,14 @@
 
 `timescale 1ns / 1ps
 
-module eurus_seq_tb;
+module eurus_seq_tb #(
+  parameter int SETTLE_CYCLES = 16,
+  parameter int LEAD_CYCLES   = 2
+);
 
-  localparam int    SETTLE_CYCLES  = 20;
   localparam real   PERIOD_NS      = 50.0;
-  localparam int    RELEASE_EDGES  = 2;
   localparam int    HANDOVER_EDGES = 4;
-  localparam int    MODE_LAG_EDGES = 2;
+  localparam int    SYNC_EDGES     = 2;
   localparam int    RANDOM_CYCLES  = 4000;
 
   int seed = 7;
@@ -19,7 +20,15 @@ module eurus_seq_tb;
   logic FOL   = 1'bx;
   wire  EN, MODE, READY;
 
+  // The gate netlist has the built counts and no parameters
+`ifdef GATE_NETLIST
   eurus_seq dut (
+`else
+  eurus_seq #(
+    .SETTLE_CYCLES (SETTLE_CYCLES),
+    .LEAD_CYCLES   (LEAD_CYCLES)
+  ) dut (
+`endif
     .CLK   (CLK),
     .RST_N (RST_N),
     .PD    (PD),
@@ -38,41 +47,123 @@ module eurus_seq_tb;
 
   // Reference model
   // The model counts CLK rising edges since EN last rose and keeps the FOL sampled at each of
-  // them. Once running, MODE shows the FOL sampled two edges before, and every change of that
-  // value restarts the count. Inputs change only while CLK is low or stopped, so every edge sees
-  // settled inputs.
+  // them. MODE is FOL itself until the handover edge, then the held value. Every edge compares
+  // the FOL sampled SYNC_EDGES edges before with the held value. A difference first drops READY,
+  // and the held value takes it once LEAD_CYCLES edges have passed since the last restart. READY
+  // rises SETTLE_CYCLES edges after the last restart when no difference is left. Inputs change
+  // only while CLK is low or stopped, so every edge sees settled inputs.
   int edges;
   bit fol_at[$];
-  int settle_start;
+  bit held_mode;
+  bit settled;
+  int restart_edge;
 
   function automatic bit model_en();
     return !PD && RST_N;
   endfunction
 
+  function automatic bit model_running();
+    return model_en() && edges >= HANDOVER_EDGES;
+  endfunction
+
   function automatic bit model_mode();
-    if (!model_en() || edges < HANDOVER_EDGES) return FOL;
-    return fol_at[edges - MODE_LAG_EDGES];
+    return model_running() ? held_mode : FOL;
   endfunction
 
   function automatic bit model_ready();
-    return model_en() && edges >= RELEASE_EDGES && edges - settle_start >= SETTLE_CYCLES;
+    return model_running() && settled && FOL == model_mode();
   endfunction
 
   always @(posedge CLK)
     if (model_en()) begin
       edges++;
       fol_at.push_back(FOL);
-      if (edges > HANDOVER_EDGES && fol_at[edges - MODE_LAG_EDGES] != fol_at[edges - MODE_LAG_EDGES - 1])
-        settle_start = edges;
+      if (edges == HANDOVER_EDGES) begin
+        held_mode    = fol_at[1];
+        restart_edge = edges;
+      end else if (edges > HANDOVER_EDGES) begin
+        if (fol_at[edges - SYNC_EDGES] != held_mode) begin
+          if (settled) begin
+            settled      = 1'b0;
+            restart_edge = edges;
+          end else if (edges - restart_edge >= LEAD_CYCLES) begin
+            held_mode    = fol_at[edges - SYNC_EDGES];
+            restart_edge = edges;
+          end
+        end else if (!settled && edges - restart_edge >= SETTLE_CYCLES) begin
+          settled = 1'b1;
+        end
+      end
     end
 
   always @(PD or RST_N)
     if (!model_en()) begin
-      edges = 0;
-      fol_at = {};
+      edges   = 0;
+      fol_at  = {};
       fol_at.push_back(1'b0);
-      settle_start = RELEASE_EDGES;
+      settled = 1'b0;
     end
+
+  // Check the READY rules on their own
+  // These hold for any correct sequencer whatever its exact edges: READY is never high while FOL
+  // and MODE differ, MODE moves while running only after READY has been low for LEAD_CYCLES edges
+  // and periods, and READY rises only SETTLE_CYCLES edges and periods after MODE last moved and
+  // after EN rose. A MODE change at the instant FOL changes is FOL passed through before the
+  // handover.
+  int  rule_checks = 0;
+  int  rule_failures = 0;
+  int  ready_low_edges = 0;
+  int  edges_since_mode = 0;
+  int  edges_since_en = 0;
+  real ready_fall_time = 0.0;
+  real mode_time = 0.0;
+  real fol_time = -1.0;
+
+  task automatic rule_failure(input string text);
+    rule_failures++;
+    if (rule_failures <= 20) $display("rule broken at %0t: %s", $time, text);
+  endtask
+
+  always @(posedge CLK) begin
+    if (READY !== 1'b0) ready_low_edges = 0;
+    else                ready_low_edges++;
+    edges_since_mode++;
+    if (EN === 1'b1) edges_since_en++;
+  end
+
+  always @(FOL) fol_time = $realtime;
+
+  always @(negedge EN) edges_since_en = 0;
+
+  always @(negedge READY) begin
+    ready_fall_time = $realtime;
+    ready_low_edges = 0;
+  end
+
+  always @(MODE) begin
+    if (EN === 1'b1 && $realtime != fol_time) begin
+      rule_checks++;
+      if (READY !== 1'b0 || ready_low_edges < LEAD_CYCLES ||
+          $realtime - ready_fall_time < LEAD_CYCLES * PERIOD_NS - 1.0)
+        rule_failure($sformatf("MODE moved %0d edges, %0.1f ns after READY fell",
+                               ready_low_edges, $realtime - ready_fall_time));
+    end
+    edges_since_mode = 0;
+    mode_time = $realtime;
+  end
+
+  always @(posedge READY) begin
+    rule_checks++;
+    if (edges_since_mode < SETTLE_CYCLES || $realtime - mode_time < SETTLE_CYCLES * PERIOD_NS - 1.0 ||
+        edges_since_en < SETTLE_CYCLES)
+      rule_failure($sformatf("READY rose %0d edges after MODE moved and %0d after EN rose",
+                             edges_since_mode, edges_since_en));
+  end
+
+  task automatic check_ready_rule();
+    rule_checks++;
+    if (READY === 1'b1 && FOL !== MODE) rule_failure("READY high while FOL differs from MODE");
+  endtask
 
   // Compare with the model
   int checks   = 0;
@@ -86,6 +177,7 @@ module eurus_seq_tb;
 
   task automatic check(input string where);
     bit expected_en, expected_mode, expected_ready;
+    check_ready_rule();
     expected_en    = model_en();
     expected_mode  = model_mode();
     expected_ready = model_ready();
@@ -141,10 +233,11 @@ module eurus_seq_tb;
   // Scenarios
   initial begin
     $timeformat(-9, 1, " ns", 1);
-    $display("sequencer testbench, settling count %0d, clock %0.1f ns", SETTLE_CYCLES, PERIOD_NS);
+    $display("sequencer testbench, settling count %0d, lead %0d, clock %0.1f ns", SETTLE_CYCLES,
+             LEAD_CYCLES, PERIOD_NS);
     edges = 0;
     fol_at.push_back(1'b0);
-    settle_start = RELEASE_EDGES;
+    settled = 1'b0;
 
     // Start from reset
     // The inputs start unknown and reset is asserted after time zero, because a level held from
@@ -172,11 +265,48 @@ module eurus_seq_tb;
     // Change the mode while running
     begin_phase("mode change");
     set_inputs(1'b0, 1'b1, 1'b1);
-    wait_low(SETTLE_CYCLES + 6);
+    wait_low(SETTLE_CYCLES + LEAD_CYCLES + 6);
     set_inputs(1'b0, 1'b1, 1'b0);
     wait_low(SETTLE_CYCLES / 2);
     set_inputs(1'b0, 1'b1, 1'b1);
-    wait_low(SETTLE_CYCLES + 6);
+    wait_low(SETTLE_CYCLES + LEAD_CYCLES + 6);
+
+    // Pulse FOL, returning before and after MODE switches
+    begin_phase("FOL pulses");
+    for (int width = 1; width <= SYNC_EDGES + LEAD_CYCLES + 3; width++) begin
+      set_inputs(1'b0, 1'b1, !FOL);
+      wait_low(width);
+      set_inputs(1'b0, 1'b1, !FOL);
+      wait_low(SETTLE_CYCLES + LEAD_CYCLES + 6);
+    end
+
+    // Pulse FOL again while READY is low
+    begin_phase("FOL pulses while settling");
+    for (int width = 1; width <= 3; width++)
+      for (int gap = 1; gap <= SYNC_EDGES + LEAD_CYCLES + 3; gap++) begin
+        set_inputs(1'b0, 1'b1, !FOL);
+        wait_low(width);
+        set_inputs(1'b0, 1'b1, !FOL);
+        wait_low(gap);
+        set_inputs(1'b0, 1'b1, !FOL);
+        wait_low(SETTLE_CYCLES + LEAD_CYCLES + 6);
+      end
+
+    // Change FOL near the handover
+    begin_phase("FOL near the handover");
+    for (int edge_count = 0; edge_count <= HANDOVER_EDGES + 3; edge_count++)
+      for (int width = 0; width <= 2; width++) begin
+        set_inputs(1'b1, 1'b1, FOL);
+        wait_low(2);
+        set_inputs(1'b0, 1'b1, FOL);
+        wait_low(edge_count);
+        set_inputs(1'b0, 1'b1, !FOL);
+        if (width) begin
+          wait_low(width);
+          set_inputs(1'b0, 1'b1, !FOL);
+        end
+        wait_low(SETTLE_CYCLES + LEAD_CYCLES + 8);
+      end
 
     // Toggle PD faster than the count
     begin_phase("fast toggle");
@@ -250,8 +380,10 @@ module eurus_seq_tb;
       $display("READY made %0d transitions against %0d expected", ready_events,
                expected_ready_events);
     end
-    checks += 2;
+    checks += 2 + rule_checks;
+    failures += rule_failures;
     $display("MODE transitions %0d, READY transitions %0d", mode_events, ready_events);
+    $display("rule checks %0d, rule failures %0d", rule_checks, rule_failures);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -12,6 +12,15 @@ TESTBENCH = os.path.join(ROOT, "tests/seq/eurus_seq_tb.sv")
 RESET_TEST = os.path.join(ROOT, "tests/seq/eurus_seq_reset_tb.sv")
 RTL = os.path.join(ROOT, "rtl/eurus_seq.sv")
 CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+SETTLE_COUNTS = (3, 4, 20)
+
+
+def built_count(text, name):
+    """The default of one integer parameter of the RTL."""
+    values = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    if len(values) != 1:
+        raise RuntimeError(f"{len(values)} defaults of {name} in the RTL")
+    return int(values[0])
 
 
 def figure(text, name):
@@ -22,10 +31,11 @@ def figure(text, name):
     return int(values[0])
 
 
-def simulate(label, sources, out, plusargs=()):
+def simulate(label, sources, out, plusargs=(), options=()):
     """Compile and run one testbench, and return what it printed."""
     image = os.path.join(out, f"{label}.vvp")
-    compile_run = subprocess.run(["iverilog", "-g2012", "-o", image, *sources], capture_output=True, text=True)
+    compile_run = subprocess.run(["iverilog", "-g2012", *options, "-o", image, *sources],
+                                 capture_output=True, text=True)
     errors = [line for line in compile_run.stderr.splitlines()
               if "sorry: ifnone" not in line and "Timing checks are not supported" not in line]
     if compile_run.returncode:
@@ -53,12 +63,24 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     print(f"run_checks: design {os.path.relpath(design, ROOT)}")
 
-    # Run the testbench against the model
-    print("run_checks: testbench")
-    text = simulate("testbench", [TESTBENCH, *sources], args.out)
-    failures = figure(text, "failures")
-    checks = figure(text, "checks")
-    print(f"run_checks: {failures} failures in {checks} checks")
+    # Run the testbench against the model at each settling count
+    # The gate netlist is checked at the count it was built with, the RTL at the listed counts
+    # and its own default.
+    with open(RTL) as handle:
+        rtl_text = handle.read()
+    settle_default = built_count(rtl_text, "SETTLE_CYCLES")
+    lead_default = built_count(rtl_text, "LEAD_CYCLES")
+    counts = [settle_default] if args.netlist else sorted({*SETTLE_COUNTS, settle_default})
+    failures = checks = 0
+    for count in counts:
+        print(f"run_checks: testbench, SETTLE_CYCLES {count}")
+        options = ["-P", f"eurus_seq_tb.SETTLE_CYCLES={count}", "-P", f"eurus_seq_tb.LEAD_CYCLES={lead_default}"]
+        if args.netlist:
+            options.append("-DGATE_NETLIST")
+        text = simulate(f"testbench_settle_{count}", [TESTBENCH, *sources], args.out, options=options)
+        failures += figure(text, "failures")
+        checks += figure(text, "checks")
+        print(f"run_checks: {failures} failures in {checks} checks so far")
 
     # Run the reset test with FOL high and low
     unknown_outputs = 0
