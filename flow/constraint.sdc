@@ -16,11 +16,18 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.05 [all_outputs]
 
-# Bound the asynchronous ports
-# PD, RST_N and FOL arrive without a clock, and EN, MODE and READY go to the analog blocks and to
-# the pin, which sample without one. Their paths get a 5 ns bound in place of a clocked check, and
-# no hold check, because the synchronisers and the settling count absorb any arrival.
-set_max_delay 5.0 -from [get_ports {PD RST_N FOL}]
-set_max_delay 5.0 -to [get_ports {EN MODE READY}]
+# Declare the asynchronous inputs
+# PD, RST_N and FOL come from the module controller without a clock. They are timed only into
+# their first stages, the clock gate's latch and run_meta for EN and fol_meta for FOL, with an
+# arrival at the clock edge. Later registers take them only through those stages or are cleared
+# together with their inputs, and EN, MODE and READY follow them at once by design, so those paths
+# are false, and no path from them gets a hold check.
+set_input_delay 0 -clock CLK [get_ports {PD RST_N FOL}]
+set_false_path -from [get_ports {PD RST_N FOL}] -to [get_ports {EN MODE READY}]
+set_false_path -from [get_ports {PD RST_N}] -to [get_cells {run$* fol_sync$*}]
 set_false_path -hold -from [get_ports {PD RST_N FOL}]
-set_false_path -hold -to [get_ports {EN MODE READY}]
+
+# Time the outputs within half a clock
+# READY goes to the module controller, which samples it with its own clock, and MODE and EN go to
+# the analog blocks. EN has no clocked path, so its delay only marks it as checked.
+set_output_delay 10.0 -clock CLK [get_ports {EN MODE READY}]

@@ -31,7 +31,7 @@ for corner in slow fast; do
 	SEQUENCER_RESULTS="$results" SEQUENCER_LIB="$lib" SEQUENCER_CORNER="$corner" \
 		SEQUENCER_SDC="$PWD/flow/constraint.sdc" \
 		openroad -no_init -exit flow/report.tcl > "$reports/timing_$corner.txt" 2>&1
-	grep "_slack_" "$reports/timing_$corner.txt"
+	grep "_slack_\|^unconstrained_endpoints_" "$reports/timing_$corner.txt"
 done
 
 # Count the router's violations

@@ -11,8 +11,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 # report file and the figures it must hold exactly once
 REPORTS = {
     "route_drc.txt": ["route_drc"],
-    "timing_slow.txt": ["setup_slack_slow_ns", "hold_slack_slow_ns"],
-    "timing_fast.txt": ["setup_slack_fast_ns", "hold_slack_fast_ns"],
+    "timing_slow.txt": ["setup_slack_slow_ns", "hold_slack_slow_ns", "unconstrained_endpoints_slow"],
+    "timing_fast.txt": ["setup_slack_fast_ns", "hold_slack_fast_ns", "unconstrained_endpoints_fast"],
     "gate_checks.txt": ["failures", "checks", "unknown_outputs"],
 }
 GATE_NAMES = {"failures": "gate_failures", "checks": "gate_checks", "unknown_outputs": "gate_unknown_outputs"}
@@ -30,6 +30,9 @@ def read_figures(folder):
             if len(values) != 1:
                 raise ValueError(f"{path} holds {len(values)} values of {name}")
             figures[GATE_NAMES.get(name, name) if report == "gate_checks.txt" else name] = float(values[0])
+
+    # Add the endpoints of both corners
+    figures["unconstrained_endpoints"] = sum(figures[f"unconstrained_endpoints_{corner}"] for corner in ("slow", "fast"))
     return figures
 
 

@@ -129,8 +129,9 @@ def test_route_drc_fails_on_missing_or_disagreeing_reports(tmp_path, log, report
 
 REPORTS = {
     "route_drc.txt": "route_drc = 0\n",
-    "timing_slow.txt": "Startpoint: run\nsetup_slack_slow_ns = 3.6314\nhold_slack_slow_ns = 0.2946\n",
-    "timing_fast.txt": "setup_slack_fast_ns = 4.4300\nhold_slack_fast_ns = -0.0125\n",
+    "timing_slow.txt": "Startpoint: run\nsetup_slack_slow_ns = 3.6314\nhold_slack_slow_ns = 0.2946\n"
+                       "unconstrained_endpoints_slow = 0\n",
+    "timing_fast.txt": "setup_slack_fast_ns = 4.4300\nhold_slack_fast_ns = -0.0125\nunconstrained_endpoints_fast = 2\n",
     "gate_checks.txt": "run_checks: testbench\nfailures = 2\nchecks = 7102\nunknown_outputs = 0\n",
 }
 
@@ -156,7 +157,16 @@ def test_flow_figures_reads_every_report(tmp_path):
         "route_drc": 0, "setup_slack_slow_ns": 3.6314, "hold_slack_slow_ns": 0.2946,
         "setup_slack_fast_ns": 4.43, "hold_slack_fast_ns": -0.0125,
         "gate_failures": 2, "gate_checks": 7102, "gate_unknown_outputs": 0,
+        "unconstrained_endpoints_slow": 0, "unconstrained_endpoints_fast": 2, "unconstrained_endpoints": 2,
     }
+
+
+def test_flow_figures_adds_the_endpoints_of_both_corners(tmp_path):
+    folder = reports(tmp_path,
+                     **{"timing_slow.txt": REPORTS["timing_slow.txt"].replace("slow = 0", "slow = 3")})
+    code, out, err = run(FLOW_FIGURES, "--reports", folder)
+    assert code == 0, err
+    assert figures(out)["unconstrained_endpoints"] == 5
 
 
 @pytest.mark.parametrize("name, text", [
@@ -165,7 +175,9 @@ def test_flow_figures_reads_every_report(tmp_path):
     ("timing_slow.txt", "setup_slack_slow_ns = nan\nhold_slack_slow_ns = 0.29\n"),
     ("timing_slow.txt", "setup_slack_slow_ns = 1\nsetup_slack_slow_ns = 2\nhold_slack_slow_ns = 0.29\n"),
     ("route_drc.txt", "route_drc =\n"),
-], ids=["missing timing", "missing gate checks", "garbled value", "two values", "empty value"])
+    ("timing_fast.txt", "setup_slack_fast_ns = 4.4300\nhold_slack_fast_ns = -0.0125\n"),
+], ids=["missing timing", "missing gate checks", "garbled value", "two values", "empty value",
+        "missing endpoint count"])
 def test_flow_figures_fails_on_a_missing_or_garbled_report(tmp_path, name, text):
     code, out, _ = run(FLOW_FIGURES, "--reports", reports(tmp_path, **{name: text}))
     assert code != 0
