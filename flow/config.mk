@@ -24,9 +24,15 @@ export DIE_AREA      = 0 0 135 135
 export CORE_AREA     = 17.5 17.5 117.5 117.5
 export PLACE_DENSITY = 0.3
 
-# Clock tree within the fanout limit of 8
-export CTS_CLUSTER_SIZE  = 8
-export CTS_BUF_DISTANCE  = 100
+# Leave the ports unbuffered
+# The pins see only the short wiring to the analog blocks and the macro's pins, and every buffer
+# leaks in power-down.
+export DONT_BUFFER_PORTS = 1
+
+# Clock tree of the smallest buffers within the fanout limit of 8, without dummy loads
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                  -distance_between_buffers 100 -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_1 \
+                  -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL      = $(SEQUENCER_FLOW_DIR)/post_cts.tcl
 
