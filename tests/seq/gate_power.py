@@ -33,14 +33,14 @@ def clock_pwl(vdd):
     return " ".join(f"{time:.3f}n {level:g}" for time, level in points)
 
 
-def deck(root, pdk, corner, vdd, temp):
+def deck(netlist, pdk, process, vdd, temp):
     """The transient deck as text."""
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice"
     cells = f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     return f"""eurus_seq gate netlist: enable, ready and power-down current
-.lib {models}/models/cornerMOSlv.lib mos_{corner}
+.lib {models}/models/cornerMOSlv.lib mos_{process}
 .include {cells}
-.include {root}/build/seq/eurus_seq.spice
+.include {netlist}
 .temp {temp}
 .option method=gear reltol=1e-4
 
@@ -121,14 +121,15 @@ write gate_power.raw v(CLK) v(RST_N) v(PD) v(EN) v(MODE) v(READY) i(vdd)
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/seq/spice", help="folder for the deck and its results")
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
+    parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--netlist", help="gate netlist for ngspice, the flow's by default")
     parser.add_argument("--temp", type=float, default=27)
     args = parser.parse_args()
 
     root = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    netlist = os.path.join(root, "build/seq/eurus_seq.spice")
+    netlist = os.path.abspath(args.netlist or os.path.join(root, "build/seq/eurus_seq.spice"))
     if not os.path.exists(netlist):
         print(f"gate_power: {netlist} is missing; run flow/run.sh first", file=sys.stderr)
         return 1
@@ -137,8 +138,8 @@ def main():
     os.makedirs(args.out, exist_ok=True)
     path = os.path.join(args.out, "gate_power.sp")
     with open(path, "w") as handle:
-        handle.write(deck(root, pdk, args.corner, args.vdd, args.temp))
-    print(f"gate_power: {args.corner}, {args.vdd} V, {args.temp} C, deck {path}")
+        handle.write(deck(netlist, pdk, args.process, args.vdd, args.temp))
+    print(f"gate_power: {args.process}, {args.vdd} V, {args.temp} C, {os.path.relpath(netlist, root)}, deck {path}")
 
     # Run ngspice
     run = subprocess.run(["ngspice", "-b", "gate_power.sp"], cwd=args.out, capture_output=True, text=True)
