@@ -18,6 +18,7 @@ opt
 abc -liberty $liberty {*}$dont_use
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 splitnets
+yosys rename -wire -suffix _reg t:sg13g2_dfrbpq_1
 opt_clean -purge
 
 # Check and write the netlist

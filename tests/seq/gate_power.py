@@ -57,6 +57,13 @@ rpd PDSRC PD 50
 vfol FOLSRC 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rfol FOLSRC FOL 50
 
+* wiring of the input pins
+* A pin that only feeds gates is a stiff node for the solver at ff, so each gets its wiring.
+cclk CLK 0 5f
+crst RST_N 0 5f
+cpd PD 0 5f
+cfol FOL 0 5f
+
 * sequencer and the wiring it drives
 xseq CLK RST_N PD FOL EN MODE READY VDD 0 eurus_seq
 cen EN 0 50f

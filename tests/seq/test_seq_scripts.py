@@ -182,3 +182,40 @@ def test_flow_figures_fails_on_a_missing_or_garbled_report(tmp_path, name, text)
     code, out, _ = run(FLOW_FIGURES, "--reports", reports(tmp_path, **{name: text}))
     assert code != 0
     assert " = " not in out
+
+
+def load_gate_power():
+    """The gate-level power deck writer as a module."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gate_power", ROOT / "tests" / "seq" / "gate_power.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_gate_power_deck_takes_process_supply_and_temperature():
+    gate_power = load_gate_power()
+    text = gate_power.deck("/x/seq.spice", "/pdk", "ff", 1.32, 85)
+    assert "cornerMOSlv.lib mos_ff\n" in text
+    assert ".temp 85\n" in text
+    assert "vdd VDD 0 pwl(0 0 200n 1.32)" in text
+    assert ".include /x/seq.spice\n" in text
+    assert "mos_tt" not in text and ".temp 27" not in text
+
+
+def test_gate_power_clock_runs_at_20_mhz_and_stops():
+    gate_power = load_gate_power()
+    points = [(float(time[:-1]), float(level)) for time, level in
+              zip(*[iter(gate_power.clock_pwl(1.2).split())] * 2)]
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == 1.2 and before == 0.0]
+    assert rises[0] == pytest.approx(301.0)
+    assert rises[1] - rises[0] == pytest.approx(50.0)
+    assert all(not 7000.0 < time < 10000.0 for time in rises)
+    assert len(rises) == int((7.0 - 0.3) / 0.05) + int((12.0 - 10.0) / 0.05)
+
+
+def test_gate_power_fails_without_a_netlist(tmp_path):
+    code, out, err = run(ROOT / "tests" / "seq" / "gate_power.py", "--netlist", tmp_path / "missing.spice",
+                         "--out", tmp_path)
+    assert code != 0
+    assert " = " not in out
