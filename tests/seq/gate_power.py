@@ -58,7 +58,6 @@ vfol FOLSRC 0 pwl(0 0 2.5u 0 2.501u {vdd})
 rfol FOLSRC FOL 50
 
 * wiring of the input pins
-* A pin that only feeds gates is a stiff node for the solver at ff, so each gets its wiring.
 cclk CLK 0 5f
 crst RST_N 0 5f
 cpd PD 0 5f
@@ -75,7 +74,9 @@ pre_osdi {models}/osdi/psp103.osdi
 pre_osdi {models}/osdi/psp103_nqs.osdi
 set num_threads=1
 save v(CLK) v(RST_N) v(PD) v(EN) v(MODE) v(READY) i(vdd)
-tran 0.1n {STOP_US}u 0 1n
+* Keep the step at 0.25 ns or less, because the unbuffered netlist stopped with "timestep too
+* small" at a clock edge at ff, 85 C with 1 ns.
+tran 0.1n {STOP_US}u 0 0.25n
 
 * enable against reset and PD, with the clock running and stopped
 meas tran t_rst when v(RST_N)={vdd / 2} rise=1
