@@ -75,7 +75,7 @@ pre_osdi {models}/osdi/psp103_nqs.osdi
 set num_threads=1
 save v(CLK) v(RST_N) v(PD) v(EN) v(MODE) v(READY) i(vdd)
 * Keep the step at 0.25 ns or less, because the unbuffered netlist stopped with "timestep too
-* small" at a clock edge at ff, 85 C with 1 ns.
+* small" at ff, 85 C with 1 ns.
 tran 0.1n {STOP_US}u 0 0.25n
 
 * enable against reset and PD, with the clock running and stopped
