@@ -8,9 +8,6 @@ export DESIGN_NICKNAME = eurus_seq
 export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES = $(SEQUENCER_ROOT)/rtl/eurus_seq.sv
-
-# Take the netlist of flow/synth.tcl, which flow/run.sh writes first
-export SYNTH_NETLIST_FILES = $(SEQUENCER_ROOT)/build/seq/synth/eurus_seq.v
 export SDC_FILE      = $(SEQUENCER_FLOW_DIR)/constraint.sdc
 export SEQUENCER_SDC = $(SEQUENCER_FLOW_DIR)/constraint.sdc
 

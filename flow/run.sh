@@ -9,18 +9,11 @@ reports="$PWD/build/seq/reports"
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" NUM_CORES=2)
 
 # Start from an empty work folder, because the flow does not track its settings
-rm -rf "$work" "$reports" build/seq/synth build/seq/flow.log
-mkdir -p "$reports" build/seq/synth
-
-# Synthesise for the fewest cells
-echo "flow: synthesis, log in build/seq/synth/synth.log"
-SEQUENCER_RTL="$PWD/rtl/eurus_seq.sv" SEQUENCER_NETLIST="$PWD/build/seq/synth/eurus_seq.v" \
-	SEQUENCER_SYNTH_REPORT="$PWD/build/seq/synth/stat.txt" \
-	yosys -c flow/synth.tcl > build/seq/synth/synth.log 2>&1 || { tail -20 build/seq/synth/synth.log; exit 1; }
-grep "cells$" build/seq/synth/stat.txt
+rm -rf "$work" "$reports" build/seq/flow.log
+mkdir -p "$reports"
 
 # Run the flow to the routed, filled design
-echo "flow: floorplan to final, log in build/seq/flow.log"
+echo "flow: synthesis to final, log in build/seq/flow.log"
 "${orfs[@]}" finish > build/seq/flow.log 2>&1 || { tail -20 build/seq/flow.log; exit 1; }
 
 # Write the netlist for ngspice
