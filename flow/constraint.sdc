@@ -24,7 +24,7 @@ set_load 0.05 [all_outputs]
 # are false, and no path from them gets a hold check.
 set_input_delay 0 -clock CLK [get_ports {PD RST_N FOL}]
 set_false_path -from [get_ports {PD RST_N FOL}] -to [get_ports {EN MODE READY}]
-set later_stages [get_cells {run_reg fol_sync_reg}]
+set later_stages [get_cells {run$* fol_sync$*}]
 if {[llength $later_stages] != 2} {
   error "the synchronisers' second stages are not in the netlist"
 }
