@@ -129,8 +129,9 @@ def test_route_drc_fails_on_missing_or_disagreeing_reports(tmp_path, log, report
 
 REPORTS = {
     "route_drc.txt": "route_drc = 0\n",
-    "timing_slow.txt": "Startpoint: run\nsetup_slack_slow_ns = 3.6314\nhold_slack_slow_ns = 0.2946\n",
-    "timing_fast.txt": "setup_slack_fast_ns = 4.4300\nhold_slack_fast_ns = -0.0125\n",
+    "timing_slow.txt": "Startpoint: run\nsetup_slack_slow_ns = 3.6314\nhold_slack_slow_ns = 0.2946\n"
+                       "unconstrained_endpoints_slow = 0\n",
+    "timing_fast.txt": "setup_slack_fast_ns = 4.4300\nhold_slack_fast_ns = -0.0125\nunconstrained_endpoints_fast = 2\n",
     "gate_checks.txt": "run_checks: testbench\nfailures = 2\nchecks = 7102\nunknown_outputs = 0\n",
 }
 
@@ -156,7 +157,16 @@ def test_flow_figures_reads_every_report(tmp_path):
         "route_drc": 0, "setup_slack_slow_ns": 3.6314, "hold_slack_slow_ns": 0.2946,
         "setup_slack_fast_ns": 4.43, "hold_slack_fast_ns": -0.0125,
         "gate_failures": 2, "gate_checks": 7102, "gate_unknown_outputs": 0,
+        "unconstrained_endpoints_slow": 0, "unconstrained_endpoints_fast": 2, "unconstrained_endpoints": 2,
     }
+
+
+def test_flow_figures_adds_the_endpoints_of_both_corners(tmp_path):
+    folder = reports(tmp_path,
+                     **{"timing_slow.txt": REPORTS["timing_slow.txt"].replace("slow = 0", "slow = 3")})
+    code, out, err = run(FLOW_FIGURES, "--reports", folder)
+    assert code == 0, err
+    assert figures(out)["unconstrained_endpoints"] == 5
 
 
 @pytest.mark.parametrize("name, text", [
@@ -165,8 +175,47 @@ def test_flow_figures_reads_every_report(tmp_path):
     ("timing_slow.txt", "setup_slack_slow_ns = nan\nhold_slack_slow_ns = 0.29\n"),
     ("timing_slow.txt", "setup_slack_slow_ns = 1\nsetup_slack_slow_ns = 2\nhold_slack_slow_ns = 0.29\n"),
     ("route_drc.txt", "route_drc =\n"),
-], ids=["missing timing", "missing gate checks", "garbled value", "two values", "empty value"])
+    ("timing_fast.txt", "setup_slack_fast_ns = 4.4300\nhold_slack_fast_ns = -0.0125\n"),
+], ids=["missing timing", "missing gate checks", "garbled value", "two values", "empty value",
+        "missing endpoint count"])
 def test_flow_figures_fails_on_a_missing_or_garbled_report(tmp_path, name, text):
     code, out, _ = run(FLOW_FIGURES, "--reports", reports(tmp_path, **{name: text}))
+    assert code != 0
+    assert " = " not in out
+
+
+def load_gate_power():
+    """The gate-level power deck writer as a module."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("gate_power", ROOT / "tests" / "seq" / "gate_power.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_gate_power_deck_takes_process_supply_and_temperature():
+    gate_power = load_gate_power()
+    text = gate_power.deck("/x/seq.spice", "/pdk", "ff", 1.32, 85)
+    assert "cornerMOSlv.lib mos_ff\n" in text
+    assert ".temp 85\n" in text
+    assert "vdd VDD 0 pwl(0 0 200n 1.32)" in text
+    assert ".include /x/seq.spice\n" in text
+    assert "mos_tt" not in text and ".temp 27" not in text
+
+
+def test_gate_power_clock_runs_at_20_mhz_and_stops():
+    gate_power = load_gate_power()
+    points = [(float(time[:-1]), float(level)) for time, level in
+              zip(*[iter(gate_power.clock_pwl(1.2).split())] * 2)]
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level == 1.2 and before == 0.0]
+    assert rises[0] == pytest.approx(301.0)
+    assert rises[1] - rises[0] == pytest.approx(50.0)
+    assert all(not 7000.0 < time < 10000.0 for time in rises)
+    assert len(rises) == int((7.0 - 0.3) / 0.05) + int((12.0 - 10.0) / 0.05)
+
+
+def test_gate_power_fails_without_a_netlist(tmp_path):
+    code, out, err = run(ROOT / "tests" / "seq" / "gate_power.py", "--netlist", tmp_path / "missing.spice",
+                         "--out", tmp_path)
     assert code != 0
     assert " = " not in out
