@@ -47,9 +47,11 @@ set num_threads=1
 save i(vddo) i(vsso) v(xdut.xanalog.vsn)
 
 * clock running at 1 MHz
-tran 2n 4u 0 5n
+* End each run at 2.5 us, past the 2 us row, and let the post step refuse a record whose current
+* still moves at its end.
+tran 2n 2.5u 0 5n
 let iq = (i(vsso) - i(vddo)) / 2
-meas tran vsn_final avg v(xdut.xanalog.vsn) from=3.5u to=4u
+meas tran vsn_final avg v(xdut.xanalog.vsn) from=2.25u to=2.5u
 echo vsn_final_v = $&vsn_final
 meas tran iq_peak max iq
 let iq_peak_ua = iq_peak * 1e6
@@ -64,7 +66,7 @@ write startup_clocked.raw iq
 * clock stopped low
 alterparam clk_on=0
 reset
-tran 2n 4u 0 5n
+tran 2n 2.5u 0 5n
 let iq = (i(vsso) - i(vddo)) / 2
 meas tran iq_peak_stopped max iq
 let iq_peak_stopped_ua = iq_peak_stopped * 1e6

@@ -39,20 +39,36 @@ def loop(folder, filename, probes):
     return figures
 
 
-def startup_settling(path):
-    traces = read_traces(path, ["time", "iq"])
-    time, current = traces["time"], traces["iq"]
-    tail = time >= time[-1] - 0.1 * (time[-1] - time[0])
-    final = float(np.mean(current[tail]))
+def startup_settling(time, current, tolerance=0.01, tail=0.1):
+    """Time from the record's start until the current stays within tolerance of its final value, and that value."""
+    settled = time >= time[-1] - tail * (time[-1] - time[0])
+    if np.count_nonzero(settled) < 3:
+        raise MeasurementError("the record's tail holds fewer than three points")
+    final = float(np.mean(current[settled]))
     if final <= 0:
-        raise MeasurementError(f"{path.name}: final quiescent current {final:.3g} A is not positive")
-    return settle_after(time, current, time[0], final, 0.01 * final), final
+        raise MeasurementError(f"final quiescent current {final:.3g} A is not positive")
+    band = tolerance * final
+
+    # refuse a record that ends still moving
+    # The tail's trend is carried over the whole record: a current that would cross half the band in
+    # that time gives no final value, however short the record.
+    slope = np.polyfit(time[settled], current[settled], 1)[0]
+    if abs(slope) * (time[-1] - time[0]) > 0.5 * band:
+        raise MeasurementError(f"the current still moves {slope:.3g} A/s at the end of the record, "
+                               f"{abs(slope) * (time[-1] - time[0]) / final * 100:.2f} % of its final value "
+                               f"over the record")
+    return settle_after(time, current, time[0], final, band), final
 
 
 def startup(folder):
     figures = {}
     for case in ["clocked", "stopped"]:
-        settle, final = startup_settling(folder / f"startup_{case}.raw")
+        path = folder / f"startup_{case}.raw"
+        traces = read_traces(path, ["time", "iq"])
+        try:
+            settle, final = startup_settling(traces["time"], traces["iq"])
+        except MeasurementError as error:
+            raise MeasurementError(f"{path.name}: {error}") from error
         print(f"clock {case}: Iq settles at {final * 1e6:.2f} uA, {settle * 1e6:.3f} us after the supplies start",
               file=sys.stderr)
         figures[f"settle_{case}_us"] = settle * 1e6

@@ -11,6 +11,7 @@ import pytest
 
 from eurus.measure import MeasurementError, harmonic_dbc, least, loop_margin, step_settling, worst
 from eurus.measure import first_edge, leave_after, mode_switching, wake_settling
+from eurus.post import startup_settling
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -129,6 +130,55 @@ def test_third_harmonic(third):
     assert harmonic_dbc(time, signal, 1e6) == pytest.approx(20 * math.log10(third), abs=0.2)
 
 
+# start-up from zero
+
+def startup_pair(folder, tau_clocked, tau_stopped):
+    """Simulate both start-up records, Iq rising to 150 uA from 0.1 us with one time constant each."""
+    deck = (CASES / "startup_pair.sp").read_text()
+    deck = deck.replace("tau_clocked=200n tau_stopped=100n",
+                        f"tau_clocked={tau_clocked * 1e9:g}n tau_stopped={tau_stopped * 1e9:g}n")
+    (folder / "startup_pair.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "startup_pair.sp"], cwd=folder, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("tau_clocked, tau_stopped", [(200e-9, 100e-9), (100e-9, 200e-9)])
+def test_startup_known_answer_in_both_orders(tmp_path, tau_clocked, tau_stopped):
+    print(f"simulating start-up records, tau {tau_clocked * 1e9:.0f} ns clocked and {tau_stopped * 1e9:.0f} ns stopped")
+    startup_pair(tmp_path, tau_clocked, tau_stopped)
+    code, figures, _ = post("startup", tmp_path)
+    assert code == 0
+    for case, tau in (("clocked", tau_clocked), ("stopped", tau_stopped)):
+        assert figures[f"settle_{case}_us"] == pytest.approx(0.1 + tau * 1e6 * math.log(100), rel=0.02)
+        assert figures[f"iq_final_{case}_ua"] == pytest.approx(150, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(0.1 + 0.2 * math.log(100), rel=0.02)
+
+
+def test_startup_record_that_ends_moving_fails(tmp_path):
+    print("simulating a start-up record that still rises at its end, tau 1.5 us in 2.5 us")
+    startup_pair(tmp_path, 100e-9, 1.5e-6)
+    code, figures, message = post("startup", tmp_path)
+    assert code != 0
+    assert figures == {}
+    assert "startup_stopped.raw" in message and "still moves" in message
+
+
+def test_startup_slow_drift_fails_and_flat_tail_passes():
+    time = np.linspace(0, 2.5e-6, 25001)
+    rise = 150e-6 * (1 - np.exp(-time / 100e-9))
+    settle, final = startup_settling(time, rise)
+    assert settle == pytest.approx(100e-9 * math.log(100), rel=0.02)
+    assert final == pytest.approx(150e-6, rel=1e-6)
+    print("drifts of 0.2 % and 1 % over the record, against half the 1 % band")
+    settle, _ = startup_settling(time, rise * (1 + 0.002 * time / 2.5e-6))
+    assert settle == pytest.approx(100e-9 * math.log(100), rel=0.05)
+    with pytest.raises(MeasurementError):
+        startup_settling(time, rise * (1 + 0.01 * time / 2.5e-6))
+    with pytest.raises(MeasurementError):
+        startup_settling(time, -rise)
+
+
 # missing and garbled inputs
 
 @pytest.mark.parametrize("bench", ["settle", "loop", "startup", "hd3"])
@@ -139,7 +189,8 @@ def test_missing_raw_file_fails(tmp_path, bench):
     assert "no such raw file" in message
 
 
-@pytest.mark.parametrize("bench, name", [("settle", "settle.raw"), ("loop", "loop.raw")])
+@pytest.mark.parametrize("bench, name", [("settle", "settle.raw"), ("loop", "loop.raw"),
+                                         ("startup", "startup_clocked.raw")])
 def test_garbled_raw_file_fails(tmp_path, bench, name):
     shutil.copy(CASES / "garbled_raw.txt", tmp_path / name)
     code, figures, message = post(bench, tmp_path)
