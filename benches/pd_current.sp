@@ -26,9 +26,9 @@ cload OUT REF {cload}
 
 * start the sequencer running: released, handed over, READY high, count at its end, FOL low
 * The operating point leaves each latch in either state, and a nodeset did not hold them, so the slave
-* latch of every flip-flop is held here through the operating point. In power-down the resets take
-* over within a nanosecond of the start. ngspice ignores a name that no longer exists, so the run
-* checks READY, MODE and EN below.
+* latch of every flip-flop is held here through the operating point. In power-down the resets override
+* them as the run starts. ngspice ignores a name that no longer exists, so the run checks READY, MODE
+* and EN below.
 .ic v(xdut.xseq.xrun_meta$_dff_pn0_.net5)={vdd} v(xdut.xseq.xrun$_dff_pn0_.net5)={vdd}
 .ic v(xdut.xseq.xhandover_0_$_dff_pn0_.net5)={vdd} v(xdut.xseq.xhandover_1_$_dff_pn0_.net5)={vdd}
 .ic v(xdut.xseq.xready_reg$_dff_pn0_.net5)={vdd}
@@ -41,7 +41,6 @@ cload OUT REF {cload}
 .control
 set num_threads=1
 save i(vdd) i(vddo) i(vsso) i(vsink) v(vdd) v(ready) v(xdut.en) v(xdut.mode) v(xdut.xanalog.vtp) v(ibias)
-let vdd_level = 0
 let failed = 0
 
 * run from the operating point with PD low and CLK at 20 MHz

@@ -179,6 +179,50 @@ def test_startup_slow_drift_fails_and_flat_tail_passes():
         startup_settling(time, -rise)
 
 
+# power-down current
+
+def pd_current_run(folder, ready_on=1):
+    """Run the pd_current deck on a stand-in driver, which has no flip-flops to set, and return its exit code and figures."""
+    deck = (ROOT / "benches" / "pd_current.sp").read_text().splitlines()
+    driver = (CASES / "pd_current_driver.spice").read_text().replace("ready_on=1", f"ready_on={ready_on}")
+    (folder / "driver.spice").write_text(driver)
+    lines = [deck[0], ".param vdd=1.2"]
+    for line in deck[1:]:
+        if line.startswith(".ic "):
+            continue
+        if line.startswith(".include") and "eurus_driver" in line:
+            line = ".include driver.spice"
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    (folder / "pd_current.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "pd_current.sp"], cwd=folder, capture_output=True, text=True,
+                         timeout=120)
+    figures = {}
+    for line in run.stdout.splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator and name.endswith("_ua"):
+            figures[name.strip()] = float(value)
+    return run.returncode, figures, run.stdout
+
+
+def test_pd_current_counts_every_pin(tmp_path):
+    print("running pd_current on a stand-in driver with known pin currents")
+    code, figures, output = pd_current_run(tmp_path)
+    assert code == 0, output
+    assert figures["idd_run_ua"] == pytest.approx(460, rel=1e-3)
+    assert figures["vdd_pd_ua"] == pytest.approx(0.304, rel=0.01)
+    assert figures["vddo_pd_ua"] == pytest.approx(0.02, rel=0.01)
+    assert abs(figures["vsso_pd_ua"]) == pytest.approx(0.07, rel=0.01)
+    assert figures["ibias_pd_ua"] == pytest.approx(0.004, rel=0.01)
+    assert figures["idd_pd_ua"] == pytest.approx(0.304 + 0.02 + 0.07 + 0.004, rel=0.01)
+
+
+def test_pd_current_fails_when_ready_is_low(tmp_path):
+    print("running pd_current on a stand-in driver whose READY stays low")
+    code, _, output = pd_current_run(tmp_path, ready_on=0)
+    assert code != 0
+    assert "error: the sequencer is not running" in output
+
+
 # missing and garbled inputs
 
 @pytest.mark.parametrize("bench", ["settle", "loop", "startup", "hd3"])
