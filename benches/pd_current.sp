@@ -41,6 +41,10 @@ cload OUT REF {cload}
 .control
 set num_threads=1
 save i(vdd) i(vddo) i(vsso) i(vsink) v(vdd) v(ready) v(xdut.en) v(xdut.mode) v(xdut.xanalog.vtp) v(ibias)
+
+* create the check's vectors before the first run, because a vector made inside one run's plot is
+* not seen from the next
+let vdd_level = 0
 let failed = 0
 
 * run from the operating point with PD low and CLK at 20 MHz

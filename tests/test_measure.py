@@ -201,13 +201,14 @@ def pd_current_run(folder, ready_on=1):
         name, separator, value = line.partition(" = ")
         if separator and name.endswith("_ua"):
             figures[name.strip()] = float(value)
-    return run.returncode, figures, run.stdout
+    return run.returncode, figures, run.stdout + run.stderr
 
 
 def test_pd_current_counts_every_pin(tmp_path):
     print("running pd_current on a stand-in driver with known pin currents")
     code, figures, output = pd_current_run(tmp_path)
     assert code == 0, output
+    assert "error" not in output.lower() and "not available" not in output, output
     assert figures["idd_run_ua"] == pytest.approx(460, rel=1e-3)
     assert figures["vdd_pd_ua"] == pytest.approx(0.304, rel=0.01)
     assert figures["vddo_pd_ua"] == pytest.approx(0.02, rel=0.01)
