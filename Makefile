@@ -33,7 +33,7 @@ build/cosim/eurus_seq.vvp: benches/eurus_seq_cosim.v $(SEQ_NETLIST)
 		$(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v 2> build/cosim/iverilog.log \
 		|| { grep -v "sorry: ifnone" build/cosim/iverilog.log; rm -f $@; exit 1; }
 
-# the sequencer's gate netlist on the kit's transistors at tt, 1.2 V (about 7 min, after make seq)
+# the sequencer's gate netlist on the kit's transistors at tt, 1.2 V (about 17 min with its 0.25 ns step, after make seq)
 seq-power:
 	$(PYTHON) tests/seq/gate_power.py
 

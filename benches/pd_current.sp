@@ -46,10 +46,11 @@ let vdd_level = 0
 let failed = 0
 
 * run from the operating point with PD low and CLK at 20 MHz
-* Cap the internal step at 0.5 ns, because steps cut short at a clock edge from a longer one stopped
-* runs. Each window holds four clock periods and starts after the first edges, because in power-down
-* the flip-flops held above flip to their reset state as the run starts.
-tran 2n 320n 0 0.5n
+* Cap the internal step at 0.25 ns, because steps cut short at a clock edge from a longer one stopped
+* runs (0.5 ns still stopped the running window at tt). Each window holds four clock periods and
+* starts after the first edges, because in power-down the flip-flops held above flip to their reset
+* state as the run starts.
+tran 2n 320n 0 0.25n
 meas tran vdd_run avg v(vdd) from=120n to=320n
 let vdd_level = vdd_run
 meas tran ready_min min v(ready) from=0 to=320n
@@ -79,7 +80,7 @@ echo idd_run_ua = $&idd_run_ua
 * entered while running still reads about 2 % high 2.5 us after PD at ff_cold.
 alterparam pd_on=1
 reset
-tran 2n 320n 0 0.5n
+tran 2n 320n 0 0.25n
 meas tran ready_max max v(ready) from=20n to=320n
 meas tran en_max max v(xdut.en) from=20n to=320n
 if (ready_max > 0.2 * vdd_level) or (en_max > 0.2 * vdd_level)

@@ -4,7 +4,10 @@ Design review
 The architecture was reviewed before any design work, by hand calculation against the requirements
 and the plan, and a second reading of the plan added cases 11 and 12. The first transistor cut was
 reviewed on the schematic (cases 13 to 18), and the plan for power-down and follower mode by hand
-calculation and short runs of the built blocks (cases 19 to 25). Each row gives the failing case, its
+calculation and short runs of the built blocks (cases 19 to 25). The landed project with the drawn
+core, the model and the sequencer was run from a clean clone and read against the specification
+(cases 26 to 37), and the plan for the model, the whole macro and the sequence was checked by hand
+and with short runs (cases 38 to 43). Each row gives the failing case, its
 severity, the fix that the design carries, and the test or run that covers it, with whether that run
 was made. Results are from ``signoff sim`` or ``signoff run`` on the commit that added the row, on the
 schematic netlists for cases 1 to 12 and on the extracted core, with the other blocks as schematics,
@@ -211,3 +214,135 @@ from case 13 on unless a row says otherwise.
      - ``preamp_dc``: the X pole moved from 231 to 275 MHz to 153 to 174 MHz. ``loop`` at ff_cold:
        the OUT-to-FB margin fell by 1.6 deg (5.4 deg at ss_cold), and the least margin of every loop
        through OUT rose by 0.6 deg. ``fol_loop``: 59.1 deg worst (row 50 deg). Run.
+   * - 26
+     - CI on a clean clone ended SIGNOFF FAIL after 1914 s: the faults ``gp_from_gn_side`` and
+       ``replica_sink_width`` rebuilt the core at the same time, the kit's PCell library deleted the
+       other build's ``via_stack_code_pre.py`` in the temporary folder, and one fault counted as not
+       caught.
+     - serious
+     - Every PCell run of ``layout/eurus_core.py`` gets its own TMPDIR inside its build's temporary
+       folder.
+     - ``.ci/run`` on a clean clone with an empty HOME: CI_RUNS. Run.
+   * - 27
+     - CI took 31.9 min on 8 cores. wake, mode_change and pd_current, with the sequencer's gates on
+       the kit's transistors at 20 MHz, took 540 to 784 s each at each corner.
+     - serious (budget)
+     - wake and mode_change run the gate netlist in Icarus through d_cosim, with kit buffers at
+       transistor level. pd_current runs two windows of 320 ns from their own operating points,
+       startup ends at 2.5 us. Every row, corner and sample count is kept.
+     - ``signoff sim`` at each corner: wake 38 to 53 s, mode_change 67 to 98 s, pd_current 87 to
+       121 s, startup 57 to 70 s. CI time in the README. Run.
+   * - 28
+     - The model's agreement compares the core's Monte Carlo with a refit of itself: its mismatch deck
+       simulates the closed core, and Mn's and Mp's current errors are divided by k and multiplied by
+       k again.
+     - serious
+     - Not fixed here. The model built from block runs alone belongs to later work, and until then
+       its rows compare the closed core with itself.
+     - Not run.
+   * - 29
+     - A change of FOL cleared READY and switched MODE on the same clock edge, so READY led OUT by only
+       2.0 ns, and a controller that synchronises READY samples OUT in transition.
+     - serious
+     - READY = ready_reg AND EN AND (FOL XNOR MODE), and MODE moves two clocks after ready_reg falls.
+     - ``mode_ready_lead``, now at least 95 ns (two clocks at 20 MHz less 5 ns): 211.8 to 214.5 ns at the four corners. The
+       sequencer's testbench checks the order. Run.
+   * - 30
+     - Power-down at ff, 1.32 V, 85 C drew 1.56 uA against the 1 uA row, without Mn's leakage into
+       VSSO.
+     - serious
+     - pd_current counts VDD, VDDO, VSSO and IBIAS. The crossing is a row of
+       ``signoff/eurus_crossing.toml``. Three cuts of the sequencer's cells were tried
+       (``doc/design_notes.md``), one kept, and the row still misses.
+     - ``pd_current_ff_hot_high``: 1.81 uA (VDD 1.315, VDDO 0.119, VSSO 0.314, IBIAS 0.062 uA),
+       listed in ``signoff/pending``. Run.
+   * - 31
+     - Mirrors are placed in rows, not by what they mirror, so a threshold gradient between the
+       replica sink and the error amplifiers' sinks moves Iq by about 5 % per mV.
+     - minor
+     - Not fixed here. Placing each matched group by what it mirrors belongs to the core's repair with
+       the drawn macro.
+     - Not run.
+   * - 32
+     - ``pd_toggle``'s spreads came out exactly zero, and ``wake``'s OUT band was 1 % of a level that
+       OUT never left.
+     - minor (bench)
+     - Both benches hold IN at VDD - 0.3 V, so OUT sits near 0.3 V and must move on every wake.
+       ``pd_toggle`` reads each wake 1.0 to 1.5 us after its edge.
+     - ``pd_toggle``: OUT moves 271 to 364 mV on each wake, spreads 0.001 % and 0.002 mV at most.
+       ``wake``: OUT settles at 0.305 V at tt. Run.
+   * - 33
+     - A gate-level run that checks nothing would pass ``seq_gate_failures``.
+     - minor
+     - Row ``seq_gate_checks`` (at least 10,000 checks).
+     - ``seq_flow``: 16,476 checks on the routed netlist. Run.
+   * - 34
+     - The datasheet called OUT high impedance in power-down, said nothing of the supply ramp before
+       RST_N is released, and let READY stand for a working bias.
+     - minor (docs)
+     - The datasheet states the 40 kOhm from OUT to IN, that RST_N must be held until VDD reaches
+       1.14 V, and that READY does not detect a missing IBIAS.
+     - A DC sweep of VDD with the driver enabled at ss_cold (outside the sign-off): 590 to 640 uA from
+       0.6 to 1.08 V. Run once.
+   * - 35
+     - ``scripts/plots.py`` parsed the sign-off tool's printed run summaries to find faults, and
+       tested that parser.
+     - minor (rules)
+     - It judges a run by the command's exit status and by the raw files each plot reads. The parser
+       and its tests are gone.
+     - None needed.
+   * - 36
+     - The constraints had no input or output delays, and the flow listed the clock gate's GATE pin
+       and the FOL synchroniser's first D pin as unconstrained.
+     - minor
+     - PD, RST_N and FOL are declared asynchronous, timed into their first stages only, with a reason.
+       EN, MODE and READY get an output delay. The flow prints its count of unconstrained endpoints.
+     - Row ``seq_unconstrained``: 0 at the slow and fast corners. Setup slack 7.79 and 9.09 ns, hold
+       slack 0.31 and 0.13 ns, no router violation. Run.
+   * - 37
+     - hd3 (stretch) at -37.7 dBc: the loop gain at 1 MHz is about 7.8, and the output stage alone
+       gives about -21 dBc.
+     - minor (stretch row)
+     - Not tried here. The third attempt belongs to later work. The row stays printed.
+     - ``hd3``: -37.7 dBc at tt. Run.
+   * - 38
+     - A PMOS header on the clocked part would let its rail leak down in power-down, so the flip-flops
+       wake with their resets released and raise READY at once.
+     - serious
+     - No header. Cells cut instead, and the leakage case listed with its split by pin.
+     - ``pd_current_ff_hot_high`` (case 30). Run.
+   * - 39
+     - Mixed-level benches with the default bridges pass each clock edge through an unknown state,
+       which the kit's flip-flop models turn into X, and drive their outputs to 1.0 V.
+     - serious
+     - Every adc_bridge has one threshold at VDD/2, every dac_bridge swings 0 to VDD with 50 ps
+       edges, and the post step fails a run where EN, MODE or READY stays between 0.2 and 0.8 VDD for
+       more than 5 ns on either side of its buffer.
+     - wake and mode_change at the four corners: the longest mid-rail stay 0.31 ns. Against the
+       transistor run at tt, the READY and OUT times agree within 0.5 ns
+       (``doc/design_notes.md``). Run.
+   * - 40
+     - ``supply_clocked`` read from a mixed-level ``wake`` would lose the logic's own current.
+     - serious
+     - It comes from the running window of ``pd_current``, all transistors, CLK at 20 MHz, VDD and
+       VDDO.
+     - ``supply_clocked``: 509.1 uA at tt. Run.
+   * - 41
+     - With SETTLE_CYCLES = 1 at 1 MHz MODE moved twice at the handover with READY high, and READY
+       fell only at the third edge after a FOL write.
+     - serious
+     - READY falls with FOL XNOR MODE, MODE moves LEAD_CYCLES after READY falls, the count restarts
+       on every change of MODE, and SETTLE_CYCLES of at least 3 is checked at elaboration.
+     - ``seq_check``: the reference model with SETTLE_CYCLES of 3, 4, 16 and 20, FOL pulses of 1 to 3
+       clocks, FOL near the handover and FOL returning early: 0 failures in 58,695 checks. Run.
+   * - 42
+     - The model's offsets had ea_p's sign reversed and left out ea_n's diode and the Mn, Mp and IREF
+       mismatch.
+     - minor
+     - Not fixed here. It belongs to the model built from block runs, later work.
+     - Not run.
+   * - 43
+     - A centroid bound of 1 um cannot hold for pairs of single units.
+     - minor
+     - Not fixed here. It belongs to the core's repair with the drawn macro.
+     - Not run.

@@ -418,7 +418,7 @@ def wake_up(options):
     output.set_ylabel("OUT (V)")
     output.set_xlabel("time (us)")
     output.set_xlim(micro[0], micro[-1])
-    save(fig, "wake_up", f"Bench wake at {corner}, IN at VCM, 10 pF and 1 kOhm, {netlist_kind([folder])}.")
+    save(fig, "wake_up", f"Bench wake at {corner}, IN at VDD - 0.3 V, 10 pF and 1 kOhm, {netlist_kind([folder])}.")
 
 
 def mode_change(options):

@@ -63,17 +63,43 @@ chip's bias sink draws nothing through the driver. GN is clamped to VSS, GP to V
 sink gate VSN to VSS. The clamps only hold nodes whose error amplifiers are already off, and the
 replica loop restarts from zero at every wake-up.
 
-The clocked part of the sequencer only reports when OUT is valid. It leaves reset through a two-flop
-synchroniser of EN, and READY rises a fixed count of clocks (parameter `SETTLE_CYCLES`, 20 by default,
-1 us at 20 MHz) after that. READY falls at once with EN. FOL passes two synchronising flip-flops. A
-change of FOL while running drops READY, switches the preamplifier's mode line and raises READY again
-after the settling count, while EN stays high. Do not sample OUT while READY is low. While the clocked
-part is in reset, or while CLK has not yet run after a wake-up, the mode line follows FOL directly. In
-power-down the sequencer's clock is stopped by the kit's clock gate (sg13g2_lgcp_1), because its 13
-flip-flops would otherwise draw several uA at 20 MHz.
+The clocked part of the sequencer only reports when OUT is valid. READY is high only when OUT is
+valid in the mode that FOL asks for, and follows these rules.
 
-At 1 MHz the default count gives READY 20 us after the release. Choose `SETTLE_CYCLES` for your clock
-so that the count lasts at least the wake-up time in the tables below.
+| Rule | How |
+|---|---|
+| READY is low whenever FOL differs from MODE | READY = ready_reg AND EN AND (FOL XNOR MODE), so it falls within gate delays of a FOL write, before any synchroniser |
+| MODE moves only after READY has been low for `LEAD_CYCLES` clocks | default 2 |
+| READY rises only `SETTLE_CYCLES` clocks after the last change of MODE | the count restarts on every change of MODE, the handover from FOL to the register included |
+| `SETTLE_CYCLES` is at least 3 | checked when the RTL is elaborated |
+
+| Interval | Clocks | At 20 MHz | At 1 MHz |
+|---|---|---|---|
+| lead of READY over MODE (`LEAD_CYCLES`) | 2 | 0.1 us | 2 us |
+| MODE after a FOL write with READY high (two synchronising flip-flops, then the lead) | 4 to 5 | 0.2 to 0.25 us | 4 to 5 us |
+| READY after the last change of MODE (`SETTLE_CYCLES`) | 16 | 0.8 us | 16 us |
+| READY after EN rises (synchroniser, handover, count) | 20 | 1.0 us | 20 us |
+
+READY falls at once with EN. Do not sample OUT while READY is low. While the clocked part is in reset,
+or while CLK has not yet run after a wake-up, the mode line follows FOL directly. In power-down the
+sequencer's clock is stopped by the kit's clock gate (sg13g2_lgcp_1), because its 11 flip-flops would
+otherwise draw several uA at 20 MHz. The clock gate's own clock input still switches, so stop CLK in
+power-down where the lowest current matters.
+
+Choose `SETTLE_CYCLES` for your clock so that the count lasts at least the wake-up and mode-change
+times in the tables below (at most 0.76 us and 0.55 us).
+
+Hold RST_N low until VDD has reached 1.14 V, the lowest VDD at which you may release it. EN follows
+RST_N and PD without a clock, so a driver released during a slow supply ramp is enabled at a VDD
+where nothing is characterised. A DC sweep of VDD with the driver enabled (ss_cold, extracted core,
+a deck run once outside the sign-off) gave 590 to 640 uA from 0.6 to 1.08 V, above the 600 uA supply
+limit, against 500 uA at 1.14 V. No figure of this datasheet holds below 1.14 V.
+
+In power-down OUT is not a pure high impedance. It sees 40 kOhm to IN through Rf and Rin in series,
+besides the load's return to VCM.
+
+READY does not detect a missing bias current. It counts clocks only, so READY rises with IBIAS open
+although OUT is not driven.
 
 In follower mode a transmission gate moves the preamplifier's non-inverting input from VCM to IN. A
 complementary NMOS pair, folded into PA and PB through cascoded PMOS sources, takes over as the input

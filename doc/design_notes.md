@@ -260,3 +260,107 @@ fingers raised to keep K, would bring the chain toward its budget.
 In `.noise`, ngspice's integrated total for a whole OSDI device (`onoise_total_<device>` in `noise2`)
 reads wrong. An rppd gave 19.9 uV where its own noise sources add up to 8.7 uV. The spectra in `noise1`
 are right, so the model integrates those, and its deck first checks that rppd noise matches 4kTR.
+
+## Two layout builds deleting each other's kit files
+
+A clean-clone CI run ended SIGNOFF FAIL after 1914 s. The faults `gp_from_gn_side` and
+`replica_sink_width` rebuild the core at the same time, and the kit's PCell library writes and deletes
+`via_stack_code_pre.py` in the temporary folder, so one build stopped with FileNotFoundError and its
+fault counted as not caught. `layout/eurus_core.py` now gives every PCell run its own TMPDIR inside the
+build's own temporary folder, which the kit's library follows.
+
+## Sequenced benches too slow for CI
+
+With the sequencer's gate netlist on the kit's transistors and CLK at 20 MHz, wake, mode_change and
+pd_current took 540 to 784 s each at each corner, two thirds of CI's CPU time. wake and mode_change now
+run the flow's gate netlist in Icarus through d_cosim (`benches/driver_cosim.spice`), and each output
+reaches `eurus_analog` through one `sg13g2_buf_1` on the kit's transistors. Every adc_bridge has one
+threshold at VDD/2 and every dac_bridge swings from 0 to VDD with 50 ps edges, because the default
+bridges (0.1 and 0.9 V in, 1.0 V out, 0.5 V while unknown) put each clock edge through an unknown
+state, which the kit's flip-flop models turn into X. A lumped delay of 200 ps stands in for the gates'
+own delay, which the kit's Verilog models leave out.
+
+A buffer squashes a mid-rail input to a rail (14 mV out of `sg13g2_buf_1` at tt for 0.6 V in), so an
+unknown output would pass unseen on the analog side. Run at tt with the default bridges, MODE and
+READY sat at 0.5 V on the bridge side for 101 ns and 2.5 us and read 0 V on the analog side. The post
+step therefore fails a run in which EN, MODE or READY stays between 0.2 and 0.8 VDD for more than
+5 ns on either side of its buffer.
+
+The two kinds of run were compared once at tt, on the sequencer's gate netlist as it was before the
+READY rules below, with `signoff sim` of each deck (extracted core).
+
+| Figure | Icarus through d_cosim | Kit transistors |
+|---|---|---|
+| wake, IN = VDD - 0.3 V: wake_us | 0.4988 | 0.4985 |
+| wake: ready_us | 1.0607 | 1.0608 |
+| wake: ready_margin_us | 0.5619 | 0.5623 |
+| wake: out_final_v | 0.3048 | 0.3048 |
+| wake: iq_peak_ua | 579.9 | 580.1 |
+| mode_change: switch_us | 0.4457 | 0.4459 |
+| mode_change: ready_lead_ns | 2.735 | 2.756 |
+| mode_change: ready_margin_us | 0.6649 | 0.6649 |
+| mode_change: out_step_mv | 197.70 | 197.70 |
+| run time, wake / mode_change | 42 s / 72 s | 7.7 min / 11.6 min |
+
+The transistor wake run with IN at VDD - 0.3 V stopped at 435 ns with "timestep too small" at node REF
+with the 0.5 ns step cap, and ran with 0.25 ns. The mixed-level decks met no such stop at any corner.
+
+pd_current and startup keep the gates on the kit's transistors, because they judge the logic's own
+current. pd_current now runs two windows of 320 ns, running and powered down, each from its own
+operating point with every flip-flop held in its running state by `.ic`, and checks that READY, EN and
+MODE are where the window needs them and that each window's two halves agree. A power-down entered
+from running still read 4.2 % high 1.0 to 1.5 us after PD at ff_cold, while the window taken from the
+power-down operating point read within 1 % of one taken 2 us later. With the sequencer's present gates,
+the running window stopped at tt with "timestep too small" at IBIAS with a 0.5 ns step cap (also with a
+voltage tolerance of 10 uV, and with a gmin of 1e-11) and runs with 0.25 ns. startup ends at 2.5 us,
+and its post step fails a record whose tail still drifts by more than half the 1 % band.
+
+## READY high while OUT moves
+
+As landed, a change of FOL cleared READY and switched MODE on the same clock edge, so READY led OUT
+by only the 2 ns of analog delay, and with a settling count of 1 at 1 MHz MODE could move twice at the
+handover with READY high. The sequencer now holds READY = ready_reg AND EN AND (FOL XNOR MODE), so
+READY falls within gate delays of a FOL write. MODE copies the synchronised FOL only LEAD_CYCLES
+clocks (2) after ready_reg falls, the count restarts on every change of MODE, the handover included,
+and SETTLE_CYCLES >= 3 is checked at elaboration. Two glitches were met on the way. READY could rise
+for a moment as power-down started, because the reset moved the mode multiplexer to FOL in the same
+instant as it cleared ready_reg, so EN now takes part in READY's AND. MODE glitched low as power-down
+started, because the reset cleared mode_reg while the multiplexer still selected it, so mode_reg has
+no reset.
+
+## Constraints that matched no cell
+
+The constraints declare PD, RST_N and FOL asynchronous and time them only into the clock gate's latch
+and the synchronisers' first flip-flops. The false paths to the second stages name their cells, and
+when the netlist's register names changed the patterns matched nothing and STA only warned. The
+constraint file now stops the flow when its targets are missing.
+
+## Power-down current at ff, 1.32 V, 85 C
+
+At the crossing ff, 1.32 V, 85 C with CLK at 20 MHz the whole driver draws 1.87 uA in power-down with
+every pin counted (VDD 1.376, VDDO 0.119, VSSO 0.314, IBIAS 0.062 uA), against the 1 uA row. The
+analog part accounts for about 0.75 uA of it, Mn's leakage into VSSO, fed by the reference through
+the load, included. The sequencer accounts for about 1.1 uA, of which 0.6 uA is the clock gate's clock
+input, which switches whether or not the gate is open. No supply header is used (the kit has no
+switch or isolation cell, and a rail that leaks down in about 1 us would wake the flip-flops with their
+resets released). Three cuts were tried, each measured with `pd_current` at that crossing (the
+sequencer alone with `tests/seq/gate_power.py --process ff --vdd 1.32 --temp 85`).
+
+| Attempt | Cells (flip-flops) | Sequencer alone | Whole driver | Kept |
+|---|---|---|---|---|
+| as landed | 60 (13) | 1.132 uA | 1.871 uA | |
+| 1: 4-bit count (SETTLE_CYCLES 16), mode_reg without reset, unbuffered ports, clock tree of sg13g2_buf_1 without dummy loads | 56 (11) | 1.064 uA | 1.810 uA | yes |
+| 2: a synthesis of its own (Yosys with ABC area mapping) ahead of the stock flow | 43 (11) | 0.992 uA | not run | no |
+| 3: the stock flow's area mapping (`ABC_AREA = 1`) | 60 (11) | not run | 1.832 uA | no |
+
+Attempt 2 was not kept because it replaces the stock flow's synthesis, its gate netlist needed a
+0.25 ns step to simulate, and it would still leave the driver near 1.74 uA. Attempt 3 gave more and
+smaller cells and more leakage. The row needs the sequencer below about 0.25 uA, which no cut of its
+cells reaches, so the case stays listed in `signoff/pending` with its split by pin.
+
+## Benches that could hardly fail
+
+`pd_toggle` read its settled values long after each wake, with OUT at VCM throughout, and gave a spread
+of exactly zero. It now holds IN at VDD - 0.3 V, so OUT moves by 270 to 365 mV on every wake, and reads
+each wake 1.0 to 1.5 us after its edge. `wake` holds OUT near 0.3 V in the same way, so that OUT must
+move on wake-up.
