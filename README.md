@@ -29,8 +29,10 @@ of gain in front of the two error amplifiers supplies the loop gain.
 The core (ea_n, ea_p, replica and output) is drawn by `layout/eurus_core.py` and every sign-off
 bench simulates it extracted. The bias cell, the preamplifier and the enable inverters stay
 schematics with estimated wire loads. The power-up sequencer (`rtl/eurus_seq.sv`) goes through the
-kit's OpenROAD flow, and its routed gate netlist runs as the kit's standard-cell transistors in the
-benches where it acts. The datasheet, `doc/datasheet.md`, is the user guide.
+kit's OpenROAD flow. Its routed gate netlist runs as the kit's standard-cell transistors in the
+benches that judge the logic's own current (startup, pd_current, pd_sweep), and in Icarus through
+ngspice's d_cosim, with each output reaching the analog part through one kit buffer at transistor
+level, in the benches where only its timing acts (wake, mode_change). The datasheet, `doc/datasheet.md`, is the user guide.
 
 ## Modes
 
@@ -47,9 +49,11 @@ input common mode rises. The feedback network is not switched, so the main loop 
 factor of 0.5.
 
 EN is PD and RST_N combined by gates, without the clock. The sequencer's clocked part raises READY
-20 clocks (1 us at 20 MHz) after EN rises, drops it at once with EN, and drops it again for a change
-of FOL while running, which passes two synchronising flip-flops. In power-down its clock is gated by
-the kit's clock gate.
+20 clocks (1 us at 20 MHz) after EN rises and drops it at once with EN. READY is also low whenever
+FOL differs from MODE, so it falls within gate delays of a FOL write. MODE follows FOL through two
+synchronising flip-flops and moves only two clocks after READY has fallen, and READY rises again 16
+clocks after the last change of MODE. In power-down the sequencer's clock is gated by the kit's clock
+gate.
 
 When PD is asserted, EN falls at once and without a clock. A transmission gate cuts the IBIAS pin
 from the internal tail gate line, which is pulled to VDD, so the chip's bias sink draws nothing
@@ -80,8 +84,9 @@ IBIAS through a 10 uA sink with a 50 mV knee.
 
 ## Results
 
-Every row of the specification and the project's own rows, from the local run of `signoff run
-signoff/eurus.toml` (four corners, SIGNOFF PASS) on the commit that added this table. Every bench
+Every row of the specification and the project's own rows, from the `signoff run` of every
+configuration inside `.ci/run` on a clean clone of commit 5484efb (four corners, SIGNOFF PASS for
+`signoff/eurus.toml` and `signoff/eurus_core.toml`). Every bench
 simulates the extracted core (capacitance only) with the bias cell, the preamplifier and the enable
 inverters as schematics; the sign-off tool prints such a row as met on the schematic, because not
 every block is drawn. The model rows come from the `model` bench at ss_cold. CI repeats the run on
@@ -114,41 +119,65 @@ all-schematic netlist.
 The project's own rows come from the same run, at every corner unless the row names one. The follower
 row at fast, 1.14 V and 85 C is a crossing that once failed (`doc/crossings.md`), kept in its own
 configuration. The benches marked with the sequencer's gates run its routed netlist on the kit's
-standard-cell transistors with CLK at 20 MHz.
+standard-cell transistors, and those marked with the sequencer in Icarus run it through d_cosim, both
+with CLK at 20 MHz.
 
 | Row | Limit | Worst value | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|
 | pm_main_mc (30 samples) | at least 50 deg | 56.4 deg | ff_cold, 20 pF | 6.4 deg | extracted core | met |
-| pd_current, CLK at 20 MHz | at most 1 uA | 0.55 uA | ff_cold | 0.45 uA | extracted core with the sequencer's gates | met |
+| pd_current, every pin, CLK at 20 MHz | at most 1 uA | 0.56 uA | ff_cold | 0.44 uA | extracted core with the sequencer's gates | met |
 | pd_current_target (stretch) | at most 0.1 uA | 0.31 uA | tt | missed by 0.21 uA | extracted core with the sequencer's gates | missed, printed |
-| wake | at most 2 us | 0.57 us | ss_cold | 1.43 us | extracted core with the sequencer's gates | met |
-| wake_ready, READY after Iq and OUT settle | at least 0 us | 0.49 us | ss_cold | 0.49 us | extracted core with the sequencer's gates | met |
-| supply_clocked, CLK at 20 MHz | at most 600 uA | 509.2 uA | tt | 90.8 uA | extracted core with the sequencer's gates | met |
+| wake, OUT moving to 0.3 V | at most 2 us | 0.51 us | ff_cold | 1.49 us | extracted core with the sequencer in Icarus | met |
+| wake_ready, READY after Iq and OUT settle | at least 0 us | 0.45 us | ff_cold | 0.45 us | extracted core with the sequencer in Icarus | met |
+| supply_clocked, CLK at 20 MHz, from pd_current | at most 600 uA | 509.1 uA | tt | 90.9 uA | extracted core with the sequencer's gates | met |
 | reset_iq, RST_N low | at most 1 uA | 0.024 uA | ss_hot | 0.976 uA | extracted core with the sequencer's gates | met |
-| mode_ready_lead, READY falls before OUT moves | at least 0 ns | 2.0 ns | ff_cold | 2.0 ns | extracted core with the sequencer's gates | met |
-| mode_ready_margin, READY rises after OUT settles | at least 0 us | 0.62 us | ss_hot | 0.62 us | extracted core with the sequencer's gates | met |
-| pd_toggle, Iq spread over three wakes | at most 1 % | 0 % | every corner | 1 % | extracted core | met |
-| pd_toggle, OUT spread over three wakes | at most 1 mV | 0 mV | every corner | 1 mV | extracted core | met |
+| mode_ready_lead, READY falls before OUT moves | at least 95 ns | 211.8 ns | ff_cold | 116.8 ns | extracted core with the sequencer in Icarus | met |
+| mode_ready_margin, READY rises after OUT settles | at least 0 us | 0.42 us | ss_hot | 0.42 us | extracted core with the sequencer in Icarus | met |
+| pd_toggle, Iq spread over three wakes, OUT near 0.3 V | at most 1 % | 0.00093 % | ss_hot | 0.999 % | extracted core | met |
+| pd_toggle, OUT spread over three wakes | at most 1 mV | 0.0017 mV | ss_hot | 0.998 mV | extracted core | met |
 | pd_sweep_vddo, PD high, IN swept | at most 1 uA | 0.0069 uA | ss_hot | 0.993 uA | extracted core with the sequencer's gates | met |
 | pd_sweep_vsso, PD high, IN swept | at most 1 uA | 0.013 uA | ss_hot | 0.987 uA | extracted core with the sequencer's gates | met |
 | follower (gain error, 1.14 V) | at most 6 % | 4.02 % | ss_hot | 1.98 % | extracted core | met |
 | fol_loop (2 to 20 pF) | at least 50 deg | 59.1 deg | ff_cold, 20 pF | 9.1 deg | extracted core | met |
 | fol_offset (50 samples, 3 sigma) | within 15 mV | 5.92 mV | tt, 1.14 V | 9.08 mV | extracted core | met |
-| seq_failures, testbench against its reference model | 0 | 0 of 7102 checks | RTL | | logic | met |
+| seq_failures, testbench against its reference model, SETTLE_CYCLES 3, 4, 16 and 20 | 0 | 0 of 58695 checks | RTL | | logic | met |
 | seq_unknown_outputs, reset test | 0 | 0 | RTL | | logic | met |
-| seq_gate_failures, seq_gate_unknown_outputs | 0 | 0, 0 | routed netlist, kit Verilog models | | logic | met |
+| seq_gate_failures, seq_gate_unknown_outputs | 0 | 0, 0 in 16476 checks (seq_gate_checks at least 10000) | routed netlist, kit Verilog models | | logic | met |
 | seq_route_drc | 0 | 0 | routed sequencer | | flow | met |
-| setup and hold slack at 50 MHz, 5 % derate | at least 0 ns | setup 3.63 ns slow, hold 0.12 ns fast | slow 1.08 V 125 C, fast 1.32 V -40 C | | flow | met |
+| setup and hold slack at 50 MHz, 5 % derate | at least 0 ns | setup 7.79 ns slow, hold 0.13 ns fast | slow 1.08 V 125 C, fast 1.32 V -40 C | | flow | met |
+| seq_unconstrained, endpoints no constraint reaches | 0 | 0 | slow and fast | | flow | met |
 | follower_ff_hot_low (`signoff/eurus_crossing.toml`) | at most 6 % | 4.61 % | ff, 1.14 V, 85 C | 1.39 % | extracted core | met |
+| pd_current_ff_hot_high (`signoff/eurus_crossing.toml`) | at most 1 uA | 1.81 uA | ff, 1.32 V, 85 C | missed by 0.81 uA | extracted core with the sequencer's gates | missed, on `signoff/pending` |
 
 The steady benches (idle, function, swing, settle, hd3, the loop and follower benches and pd_toggle)
 simulate `eurus_analog`, the driver without the sequencer, with EN and the mode line held by the bench
 through 50 Ohm as the sequencer holds them, because the logic does not act there and its gates made
-every run several times slower. The benches with the sequencer's gates carry `.option rshunt=1e12
-abstol=1e-10` and an internal step of at most 0.5 ns, without which some corners stopped with
-"timestep too small" (`doc/design_notes.md`).
+every run several times slower. The benches with the sequencer's gates on transistors carry `.option
+rshunt=1e12 abstol=1e-10` and an internal step of at most 0.5 ns (0.25 ns in pd_current), without
+which some corners stopped with "timestep too small" (`doc/design_notes.md`).
 
-`signoff/pending` lists every figure not yet met: the two stretch rows above. CI prints it.
+`signoff/pending` lists every figure not yet met: the two stretch rows above and the power-down row at
+the crossing fast, 1.32 V, 85 C (`signoff/eurus_crossing.toml`), which misses at 1.81 uA after three
+recorded attempts. CI prints it.
+
+### CI time
+
+The whole of `.ci/run` on a clean clone, with an empty HOME and a read-only copy of the shared folder
+beside it, on this machine's 8 cores. This is a measured figure, not a limit that CI checks.
+
+| Run | Commit | Time | Result |
+|---|---|---|---|
+| first | 5484efb | 738 s (12.3 min) | exit 0 |
+
+The five longest simulations of the first run, from the times of each run folder's files.
+
+| Simulation | Time |
+|---|---|
+| pd_current at ss_cold | 146 s |
+| pd_current at ff_cold | 135 s |
+| pd_current at ff, 1.32 V, 85 C (`signoff/eurus_crossing.toml`) | 112 s |
+| pd_current at tt | 111 s |
+| pd_current at ss_hot | 110 s |
 
 ## The drawn core
 
@@ -199,7 +228,8 @@ OPEN means that everything that failed is on the pending list.
 | `make plots` | runs the benches behind the datasheet's curves and writes them to `doc/plots/` (about 20 minutes) |
 | `make characterize` | runs every transistor bench on the all-schematic netlist, for the datasheet's schematic table |
 | `make datasheet` | writes the datasheet's tables from the last `signoff run` and `make characterize` |
-| `make seq-power` | simulates the sequencer's gate netlist alone at tt: enable delays, READY timing and its power-down current |
+| `make cosim` | compiles the sequencer's routed gate netlist with the kit's Verilog models into the Icarus image that wake and mode_change run through d_cosim (`build/cosim/eurus_seq.vvp`) |
+| `make seq-power` | simulates the sequencer's gate netlist alone (at tt unless `--process`, `--vdd` and `--temp` are given to `tests/seq/gate_power.py`): enable delays, READY timing and its power-down current |
 | `make layout` | draws the core into `build/layout/eurus_core.gds` |
 | `make rules` | measures LU.b and the wide-metal spacing on the core's GDS |
 | `make layout-png` | writes the picture of the core to `doc/` |

@@ -290,6 +290,12 @@ ratio of Mn and Mp to their diodes and replica copy is a count of identical fing
 - With CLK running at 20 MHz in power-down, the clock gate's clock input still switches, and the
   driver draws 0.31 uA at tt against the 0.1 uA design target (the row is at most 1 uA). Stop CLK in
   power-down to reach leakage only.
+- At the crossing ff, 1.32 V, 85 C with CLK at 20 MHz the power-down current is 1.81 uA against the
+  1 uA row (VDD 1.315, VDDO 0.119, VSSO 0.314 and IBIAS 0.062 uA, `pd_current` in
+  `signoff/eurus_crossing.toml`, extracted core). About 1.06 uA of it is the sequencer's leakage,
+  0.6 uA of that the clock gate's clock input. Three cuts of the sequencer's cells did not bring it
+  below the row (design notes, "Power-down current at ff, 1.32 V, 85 C"). Stop CLK in power-down
+  where this matters.
 - The core measures 226 by 170 um, over the 150 by 150 um budget of the plan.
 - The replica chain gives most of the quiescent current's spread over mismatch (see the derivation
   above). Its single-finger replica NMOS and replica diode are the first devices to enlarge if the
