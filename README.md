@@ -168,16 +168,17 @@ beside it, on this machine's 8 cores. This is a measured figure, not a limit tha
 | Run | Commit | Time | Result |
 |---|---|---|---|
 | first | 5484efb | 738 s (12.3 min) | exit 0 |
+| second | 54391d4 | 668 s (11.1 min) | exit 0 |
 
-The five longest simulations of the first run, from the times of each run folder's files.
+The five longest simulations of each run, from the times of each run folder's files.
 
-| Simulation | Time |
-|---|---|
-| pd_current at ss_cold | 146 s |
-| pd_current at ff_cold | 135 s |
-| pd_current at ff, 1.32 V, 85 C (`signoff/eurus_crossing.toml`) | 112 s |
-| pd_current at tt | 111 s |
-| pd_current at ss_hot | 110 s |
+| Simulation | First run | Second run |
+|---|---|---|
+| pd_current at ss_cold | 146 s | 137 s |
+| pd_current at ff_cold | 135 s | 112 s |
+| pd_current at ff, 1.32 V, 85 C (`signoff/eurus_crossing.toml`) | 112 s | 80 s |
+| pd_current at tt | 111 s | 99 s |
+| pd_current at ss_hot | 110 s | 104 s |
 
 ## The drawn core
 

@@ -141,7 +141,7 @@ comes from the two amplifiers and 12.3 % from the replica chain. The specificati
 ## Characterization
 
 Each table below comes from one run on the commit that added it. The model table is the `model` bench
-at ss_cold. The extracted table is `signoff run signoff/eurus.toml`, in which every bench simulates the
+at ss_cold. The extracted table is `signoff run signoff/eurus.toml` inside `.ci/run` on a clean clone of commit 54391d4, in which every bench simulates the
 drawn core extracted (capacitance only) with the bias cell, the preamplifier and the enable inverters
 as schematics (the sign-off tool labels such a row "met on the schematic"). The schematic table is
 `make characterize`, the same benches with every block a schematic with estimated wire loads. Min and
@@ -182,14 +182,14 @@ reports, not the core. The schematic run leaves out the mismatch rows and the be
 | settle | at most 150 | 77.32 | 94.42 | 121 | ns | 29.04 | `settle` |
 | pm_main | at least 50 | 65.04 | 69.27 to 78.76 | 79.6 | deg | 15.04 | `loop` |
 | pm_replica | at least 50 | 78.19 | 81.27 to 81.32 | 90.47 | deg | 28.19 | `rloop` |
-| startup | at most 2 | 0.5842 | 0.5842 | 0.7456 | us | 1.254 | `startup` |
+| startup | at most 2 | 0.5835 | 0.5835 | 0.7457 | us | 1.254 | `startup` |
 | supply | at most 600 | 500.7 | 500.7 | 500.7 | uA | 99.27 | `idle` |
 | hd3 (stretch) | at most -50 | -37.54 | -37.54 | -37.54 | dBc | -12.46 | `hd3` |
-| pd_toggle_iq | at most 1 | 0 | 0 | 0 | % | 1 | `pd_toggle` |
-| pd_toggle_out | at most 1 | 0 | 0 | 0 | mV | 1 | `pd_toggle` |
-| pd_sweep_vddo | at most 1 | 6.198e-05 | 0.001722 | 0.006856 | uA | 0.9931 | `pd_sweep` |
+| pd_toggle_iq | at most 1 | 0.0001072 | 0.0003229 | 0.0004301 | % | 0.9996 | `pd_toggle` |
+| pd_toggle_out | at most 1 | 0.0001 | 0.0004 | 0.0008 | mV | 0.9992 | `pd_toggle` |
+| pd_sweep_vddo | at most 1 | 6.196e-05 | 0.001722 | 0.006856 | uA | 0.9931 | `pd_sweep` |
 | pd_sweep_vsso | at most 1 | 0.0001097 | 0.005442 | 0.0132 | uA | 0.9868 | `pd_sweep` |
-| reset_iq | at most 1 | 0.002912 | 0.008698 | 0.01537 | uA | 0.9846 | `startup` |
+| reset_iq | at most 1 | 0.002993 | 0.008942 | 0.01547 | uA | 0.9845 | `startup` |
 | follower | at most 6 | 2.651 | 3.268 | 4.023 | % | 1.977 | `follower` |
 | fol_loop | at least 50 | 64.61 | 69.03 to 79.67 | 80.6 | deg | 14.61 | `fol_loop` |
 
@@ -212,30 +212,32 @@ reports, not the core. The schematic run leaves out the mismatch rows and the be
 | supply | at most 600 | 501.2 | 501.2 | 501.2 | uA | 98.85 | `idle` |
 | hd3 (stretch) | at most -50 | -37.72 | -37.72 | -37.72 | dBc | -12.28 | `hd3` |
 | pm_main_mc | at least 50 | 56.43 |  | 62.71 | deg | 6.431 | `loop`, 30 samples |
-| pd_current | at most 1 | 0.2201 | 0.3094 | 0.5482 | uA | 0.4518 | `pd_current` |
-| pd_current_target (stretch) | at most 0.1 | 0.3094 | 0.3094 | 0.3094 | uA | -0.2094 | `pd_current` |
-| wake | at most 2 | 0.4148 | 0.4148 | 0.5679 | us | 1.432 | `wake` |
-| pd_toggle_iq | at most 1 | 0 | 0 | 0 | % | 1 | `pd_toggle` |
-| pd_toggle_out | at most 1 | 0 | 0 | 0 | mV | 1 | `pd_toggle` |
-| pd_sweep_vddo | at most 1 | 0.0001487 | 0.001743 | 0.00689 | uA | 0.9931 | `pd_sweep` |
+| pd_current | at most 1 | 0.2144 | 0.3096 | 0.56 | uA | 0.44 | `pd_current` |
+| pd_current_target (stretch) | at most 0.1 | 0.3096 | 0.3096 | 0.3096 | uA | -0.2096 | `pd_current` |
+| wake | at most 2 | 0.4928 | 0.4988 | 0.5095 | us | 1.49 | `wake` |
+| pd_toggle_iq | at most 1 | 0.0001072 | 0.0005812 | 0.0009316 | % | 0.9991 | `pd_toggle` |
+| pd_toggle_out | at most 1 | 0 | 0.0004 | 0.0017 | mV | 0.9983 | `pd_toggle` |
+| pd_sweep_vddo | at most 1 | 0.0001532 | 0.001743 | 0.00689 | uA | 0.9931 | `pd_sweep` |
 | pd_sweep_vsso | at most 1 | 0.0001097 | 0.005442 | 0.0132 | uA | 0.9868 | `pd_sweep` |
-| wake_ready | at least 0 | 0.4932 | 0.646 | 0.646 | us | 0.4932 | `wake` |
-| supply_clocked | at most 600 | 509.2 | 509.2 | 509.2 | uA | 90.84 | `wake` |
-| reset_iq | at most 1 | 0.008184 | 0.01461 | 0.02407 | uA | 0.9759 | `startup` |
-| mode_ready_lead | at least 0 | 1.985 | 2.756 | 4.496 | ns | 1.985 | `mode_change` |
-| mode_ready_margin | at least 0 | 0.6186 | 0.6649 | 0.6885 | us | 0.6186 | `mode_change` |
+| wake_ready | at least 0 | 0.4511 | 0.4619 | 0.468 | us | 0.4511 | `wake` |
+| supply_clocked | at most 600 | 509.1 | 509.1 | 509.1 | uA | 90.89 | `pd_current` |
+| reset_iq | at most 1 | 0.008528 | 0.01456 | 0.02371 | uA | 0.9763 | `startup` |
+| mode_ready_lead | at least 95 | 211.8 | 212.6 | 214.5 | ns | 116.8 | `mode_change` |
+| mode_ready_margin | at least 0 | 0.4185 | 0.4649 | 0.4889 | us | 0.4185 | `mode_change` |
 | follower | at most 6 | 2.646 | 3.264 | 4.019 | % | 1.981 | `follower` |
 | fol_loop | at least 50 | 59.14 | 63.49 to 69.83 | 71.26 | deg | 9.135 | `fol_loop` |
 | fol_offset | at least -15, at most 15 | -5.518 | -5.518 to 5.916 | 5.916 | mV | 9.084 | `fol_offset`, 50 samples |
 | seq_failures | at most 0 | 0 | 0 | 0 |  | 0 | `seq_check` |
-| seq_checks | at least 5000 | 7102 | 7102 | 7102 |  | 2102 | `seq_check` |
+| seq_checks | at least 5000 | 5.87e+04 | 5.87e+04 | 5.87e+04 |  | 5.37e+04 | `seq_check` |
 | seq_unknown_outputs | at most 0 | 0 | 0 | 0 |  | 0 | `seq_check` |
 | seq_route_drc | at most 0 | 0 | 0 | 0 |  | 0 | `seq_flow` |
-| seq_setup_slow | at least 0 | 3.631 | 3.631 | 3.631 | ns | 3.631 | `seq_flow` |
-| seq_hold_slow | at least 0 | 0.2946 | 0.2946 | 0.2946 | ns | 0.2946 | `seq_flow` |
-| seq_setup_fast | at least 0 | 4.43 | 4.43 | 4.43 | ns | 4.43 | `seq_flow` |
-| seq_hold_fast | at least 0 | 0.1244 | 0.1244 | 0.1244 | ns | 0.1244 | `seq_flow` |
+| seq_setup_slow | at least 0 | 7.788 | 7.788 | 7.788 | ns | 7.788 | `seq_flow` |
+| seq_hold_slow | at least 0 | 0.3105 | 0.3105 | 0.3105 | ns | 0.3105 | `seq_flow` |
+| seq_setup_fast | at least 0 | 9.09 | 9.09 | 9.09 | ns | 9.09 | `seq_flow` |
+| seq_hold_fast | at least 0 | 0.1331 | 0.1331 | 0.1331 | ns | 0.1331 | `seq_flow` |
 | seq_gate_failures | at most 0 | 0 | 0 | 0 |  | 0 | `seq_flow` |
+| seq_gate_checks | at least 10000 | 1.648e+04 | 1.648e+04 | 1.648e+04 |  | 6476 | `seq_flow` |
+| seq_unconstrained | at most 0 | 0 | 0 | 0 |  | 0 | `seq_flow` |
 | seq_gate_unknown_outputs | at most 0 | 0 | 0 | 0 |  | 0 | `seq_flow` |
 
 <!-- end tables -->
@@ -264,12 +266,14 @@ count.
 
 ![Wake-up](plots/wake_up.png)
 
-Wake-up from power-down with CLK at 20 MHz (`wake`, tt): Iq, OUT and READY.
+Wake-up from power-down with CLK at 20 MHz (`wake`, tt, the sequencer in Icarus): Iq, OUT and READY,
+with IN at VDD - 0.3 V so that OUT moves from near VCM to 0.3 V.
 
 ![Mode change](plots/mode_change.png)
 
-A change of FOL while running (`mode_change`, tt): READY falls, OUT moves from the inverted to the
-followed input, and READY rises again after the settling count.
+A change of FOL while running (`mode_change`, tt, the sequencer in Icarus): READY falls with the FOL
+write, OUT moves from the inverted to the followed input about 0.2 us later, and READY rises again 16
+clocks after MODE has moved.
 
 ## Layout
 
