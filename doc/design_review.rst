@@ -303,8 +303,10 @@ from case 13 on unless a row says otherwise.
      - hd3 (stretch) at -37.7 dBc: the loop gain at 1 MHz is about 7.8, and the output stage alone
        gives about -21 dBc.
      - minor (stretch row)
-     - Not tried here. The third attempt belongs to later work. The row stays printed.
-     - ``hd3``: -37.7 dBc at tt. Run.
+     - A third attempt lengthened the output devices to L = 0.35 um (``doc/design_notes.md``). It
+       gained 1 to 2 dB and cost margin on binding rows, so it is not kept. The row stays printed.
+     - ``hd3`` on the schematic at tt: -39.3 dBc (pm_main 58.9 deg) and -38.6 dBc (settle 121.5 ns
+       against 121.0 ns), against -37.5 dBc as built. ``hd3`` on the extracted core: -37.7 dBc. Run.
    * - 38
      - A PMOS header on the clocked part would let its rail leak down in power-down, so the flip-flops
        wake with their resets released and raise READY at once.

@@ -290,7 +290,9 @@ ratio of Mn and Mp to their diodes and replica copy is a count of identical fing
 - The third harmonic (a stretch row) misses its -50 dBc goal at 0.6 Vpp and 1 MHz, at -37.7 dBc at tt.
   At the output ends the off device is cut fully, so each half-cycle restarts it from cut-off. Floors
   of 1 and 2 uA for the off device were tried, and neither is kept, because the 2 uA floor cost swing
-  and settling margin at ss_hot and the 1 uA floor gained nothing.
+  and settling margin at ss_hot and the 1 uA floor gained nothing. Output devices at L = 0.35 um gained
+  1 to 2 dB and cost phase or settling margin, so they are not kept either (design notes, "Third
+  harmonic with longer output devices").
 - With CLK running at 20 MHz in power-down, the clock gate's clock input still switches, and the
   driver draws 0.31 uA at tt against the 0.1 uA design target (the row is at most 1 uA). Stop CLK in
   power-down to reach leakage only.

@@ -364,3 +364,28 @@ cells reaches, so the case stays listed in `signoff/pending` with its split by p
 of exactly zero. It now holds IN at VDD - 0.3 V, so OUT moves by 270 to 365 mV on every wake, and reads
 each wake 1.0 to 1.5 us after its edge. `wake` holds OUT near 0.3 V in the same way, so that OUT must
 move on wake-up.
+
+## Third harmonic with longer output devices
+
+The stretch row hd3 reads -37.7 dBc on the extracted core. The loop gain at 1 MHz is about 7.8, and
+the output stage alone gives about -21 dBc, because Mn at L = 0.25 um loses about 27 % of its ratio
+to its diode between Vds = VCM and 0.3 V and the off device falls to about 1 uA. More preamplifier gain
+does nothing above the 120 kHz pole, and -50 dBc would need a crossover near 30 MHz, above the inner
+Miller loop's, or about 240 uA of Iq. A third attempt lengthened the output devices, on the schematic
+at tt (hd3) and at each binding row's worst corner, on a scratch branch.
+
+| Trial | hd3 | pm_main, ff_cold, 20 pF | settle, ss_hot | supply, tt | startup, ss_cold |
+|---|---|---|---|---|---|
+| as built (L = 0.25 um) | -37.5 dBc | 65.0 deg | 121.0 ns | 500.7 uA | 0.746 us |
+| Mn, Mp and every finger copy at L = 0.35 um, W/L kept | -39.3 dBc | 58.9 deg | 118.0 ns | 498.5 uA | stopped, "timestep too small" |
+| Mn's family at L = 0.35 um in 2.4 um fingers (Mn's gate area kept), Mp at 0.25 um in 36 fingers | -38.6 dBc | 65.6 deg | 121.5 ns | 501.5 uA | 0.734 us |
+
+The first trial doubled Mn's and Mp's gate area, which lowered the GN and GP poles. Larger Cc or Cpa
+won back at most 3 deg at 20 pF and lost margin at 2 to 5 pF. The second keeps Mn's gate area, and Mp
+drops to 36 fingers because Mn's ratio lift at VCM fell from 26 to 19 %. A DC sweep of Mn's ratio to
+its diode shows why the gain is small: r(0.3 V)/r(0.6 V) is 0.73 at L = 0.25 um, 0.75 at 0.35 um and
+0.82 even at 1 um, because a weakly inverted device loses current with Vds whatever its length. The
+stage stays push-pull only until one diode current reaches zero, near 220 to 236 uA of sunk current
+against a 320 uA peak, and a longer L moves that point by 3 to 8 %. hd3 follows Iq closely (0.9 dB for
+2.7 % more Iq). Neither trial is kept: the first loses 6 deg of margin and its start-up run, and the
+second, 1 dB better, still costs settle 0.5 ns and the supply 0.8 uA of margin. The row stays printed.
