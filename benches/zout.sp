@@ -23,6 +23,7 @@ ac dec 20 1k 100meg
 
 * read the impedance at the spot frequencies, which lie on the sweep's points
 let zout = v(out)
+settype impedance zout
 meas ac zout_1k find vm(out) at=1e3
 meas ac zout_1m find vm(out) at=1e6
 echo zout_1khz_ohm = $&zout_1k

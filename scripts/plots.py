@@ -31,6 +31,11 @@ MOST_JOBS = 4
 MOST_BYTES = 100_000
 OUTPUT_MARGIN_V = 0.15
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+MARKERS = {"tt": "o", "ss_hot": "s", "ss_cold": "D", "ff_cold": "^"}
+SPOTS_HZ = (1e3, 1e6)
+SPOT_TOLERANCE = 0.01
+PSRR_TARGET_DB = 60
+MODEL_RUNS = RUNS / "iq_model" / "spec" / "model"
 
 
 class PlotError(RuntimeError):
@@ -120,15 +125,21 @@ def netlist_kind(folders):
     return " and ".join(sorted(kinds))
 
 
-def printed(folder, name):
+def printed(folder, name, log="run.log"):
     """The one value that a run printed under name."""
-    values = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", (folder / "run.log").read_text())
+    path = folder / log
+    if not path.is_file():
+        raise PlotError(f"{relative(path)}: no such file")
+    values = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", path.read_text())
     if len(values) != 1:
-        raise PlotError(f"{relative(folder)}/run.log: {len(values)} values of {name}, not one")
+        raise PlotError(f"{relative(path)}: {len(values)} values of {name}, not one")
     try:
-        return float(values[0])
+        value = float(values[0])
     except ValueError as error:
-        raise PlotError(f"{relative(folder)}/run.log: {name} = {values[0]} is no number") from error
+        raise PlotError(f"{relative(path)}: {name} = {values[0]} is no number") from error
+    if not np.isfinite(value):
+        raise PlotError(f"{relative(path)}: {name} = {values[0]} is not finite")
+    return value
 
 
 def model_samples(path):
@@ -456,6 +467,129 @@ def mode_change(options):
          f"Bench mode_change at {corner}, IN 0.1 V above VCM, 10 pF and 1 kOhm, {netlist_kind([folder])}.")
 
 
+def at_spot(frequency, values, spot):
+    """Magnitude of a complex trace at one frequency, interpolated on log scales."""
+    frequency = np.real(np.asarray(frequency))
+    if not frequency[0] <= spot <= frequency[-1]:
+        raise PlotError(f"{spot:g} Hz lies outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
+    magnitude = np.log10(np.abs(np.asarray(values)))
+    return float(10 ** np.interp(np.log10(spot), np.log10(frequency), magnitude))
+
+
+def rejection_db(ratio):
+    """Supply rejection in dB from the ratio of supply ripple to output ripple."""
+    return 20 * np.log10(np.abs(np.asarray(ratio)))
+
+
+def worst_corner(figures, lowest):
+    """The corner whose figure is lowest (or highest) of all, as a name."""
+    if not figures:
+        raise PlotError("no corner to pick the worst from")
+    return min(figures, key=figures.get) if lowest else max(figures, key=figures.get)
+
+
+def check_spot(folder, name, printed_value, curve_value):
+    """Refuse a curve that disagrees with the figure the deck printed from it."""
+    if abs(curve_value - printed_value) > SPOT_TOLERANCE * max(abs(printed_value), 1e-12):
+        raise PlotError(f"{relative(folder)}: {name} printed {printed_value:.4g}, the curve gives {curve_value:.4g}")
+
+
+def model_impedance(options):
+    """The model's output impedance at 1 kHz (its DC figure) and 1 MHz, from its run or the command line."""
+    corner = row("model_mean", "corners")[0]
+    folder = MODEL_RUNS / corner
+    if (folder / "command.log").is_file():
+        values = [printed(folder, name, "command.log") for name in ("zout_dc_ohm", "zout_1mhz_ohm")]
+        return f"bench model at {corner}", values
+    given = getattr(options, "model_zout", None)
+    if given:
+        return "given on the command line", list(given)
+    raise PlotError(f"no model run in {relative(folder)} and no --model-zout OHM_1KHZ OHM_1MHZ")
+
+
+def spot_markers(axis, corner, values):
+    axis.plot(SPOTS_HZ, values, linestyle="none", marker=MARKERS[corner], color=COLOURS[corner], markersize=5,
+              markerfacecolor="none" if corner != "tt" else COLOURS[corner])
+
+
+def output_impedance(options):
+    corners = list(COLOURS)
+    source, model = model_impedance(options)
+    spec = simulate("output_impedance", ["zout"], corners, options, runs=len(corners))
+    folders = {corner: run_folder(spec, "zout", corner) for corner in corners}
+    names = ["zout_1khz_ohm", "zout_1mhz_ohm"]
+    spots = {corner: [printed(folder, name) for name in names] for corner, folder in folders.items()}
+    worst = worst_corner({corner: values[1] for corner, values in spots.items()}, lowest=False)
+    fig, (axis,) = figure(1)
+
+    # draw tt and the worst corner, and every corner's printed figures as markers
+    for corner in dict.fromkeys(["tt", worst]):
+        folder = folders[corner]
+        curve = traces(folder, "zout.raw", ["frequency", "zout"])
+        for name, spot, value in zip(names, SPOTS_HZ, spots[corner]):
+            check_spot(folder, name, value, at_spot(curve["frequency"], curve["zout"], spot))
+        axis.loglog(np.real(curve["frequency"]), np.abs(curve["zout"]), color=COLOURS[corner],
+                    label=f"{corner_label(corner, folder)}: {spots[corner][0]:.1f} Ohm at 1 kHz, "
+                          f"{spots[corner][1]:.1f} Ohm at 1 MHz")
+    for corner in corners:
+        spot_markers(axis, corner, spots[corner])
+        axis.plot([], [], linestyle="none", marker=MARKERS[corner], color=COLOURS[corner], label=corner)
+    axis.plot(SPOTS_HZ, model, linestyle="none", marker="x", color="black", markersize=9, markeredgewidth=1.5,
+              label=f"model: {model[0]:.1f} and {model[1]:.1f} Ohm")
+
+    axis.set_title("Closed-loop output impedance, IN held at VCM through 50 Ohm")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|Zout| (Ohm)")
+    axis.set_xlim(8e2, 1.25e8)
+    axis.legend(loc="upper left")
+    save(fig, "zout",
+         f"Bench zout at {', '.join(corners)} (curves at tt and at {worst}, the highest at 1 MHz), "
+         f"{netlist_kind(folders.values())}, 1 kOhm and 10 pF to VCM in parallel. Markers: the figures the deck "
+         f"printed at 1 kHz and 1 MHz. Crosses: the model's DC and 1 MHz figures ({source}), the DC one at 1 kHz.")
+
+
+def supply_rejection(options):
+    corners = list(COLOURS)
+    supplies = {"vdd": ("VDD", "-"), "vddo": ("VDDO", "--"), "both": ("VDD and VDDO together", ":")}
+    spec = simulate("supply_rejection", ["psrr"], corners, options, runs=len(corners))
+    folders = {corner: run_folder(spec, "psrr", corner) for corner in corners}
+    spots = {corner: {supply: [printed(folder, f"psrr_{supply}_{spot}_db") for spot in ("1khz", "1mhz")]
+                      for supply in supplies}
+             for corner, folder in folders.items()}
+    worst = worst_corner({corner: min(values[1] for values in found.values()) for corner, found in spots.items()},
+                         lowest=True)
+    fig, (axis,) = figure(1)
+
+    # draw each supply at tt and the worst corner, and every corner's printed figures as markers
+    for corner in dict.fromkeys(["tt", worst]):
+        folder = folders[corner]
+        curve = traces(folder, "psrr.raw", ["frequency", *(f"psrr_{supply}" for supply in supplies)])
+        frequency = np.real(curve["frequency"])
+        for supply, (label, style) in supplies.items():
+            ratio = curve[f"psrr_{supply}"]
+            for spot, value in zip(SPOTS_HZ, spots[corner][supply]):
+                check_spot(folder, f"psrr_{supply} at {spot:g} Hz", value, float(rejection_db(at_spot(frequency, ratio, spot))))
+            axis.semilogx(frequency, rejection_db(ratio), color=COLOURS[corner], linestyle=style,
+                          label=f"{label}, {corner_label(corner, folder)}: {spots[corner][supply][1]:.1f} dB at 1 MHz")
+    for corner in corners:
+        for values in spots[corner].values():
+            spot_markers(axis, corner, values)
+        axis.plot([], [], linestyle="none", marker=MARKERS[corner], color=COLOURS[corner], label=corner)
+    axis.axhline(PSRR_TARGET_DB, color="black", linestyle=":", linewidth=1.2)
+    axis.plot([], [], color="black", linestyle=":", linewidth=1.2, label=f"target {PSRR_TARGET_DB} dB at 1 MHz")
+
+    axis.set_title("Supply rejection to OUT, IN held at VCM through 50 Ohm")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_xlim(8e2, 1.25e8)
+    axis.set_ylim(0, 90)
+    axis.legend(loc="lower left", ncols=2, fontsize=7)
+    save(fig, "psrr",
+         f"Bench psrr at {', '.join(corners)} (curves at tt and at {worst}, the least at 1 MHz), "
+         f"{netlist_kind(folders.values())}, 1 kOhm and 10 pF to VCM. Each supply is rippled alone with the other "
+         f"held, then both together. Markers: the figures the deck printed at 1 kHz and 1 MHz.")
+
+
 PLOTS_BY_NAME = {
     "transfer_curve": transfer_curve,
     "step_response": step_response,
@@ -463,6 +597,8 @@ PLOTS_BY_NAME = {
     "iq_mc_hist": iq_mc_hist,
     "wake_up": wake_up,
     "mode_change": mode_change,
+    "zout": output_impedance,
+    "psrr": supply_rejection,
 }
 
 
@@ -471,6 +607,8 @@ def main(arguments=None):
     parser.add_argument("plots", nargs="*", metavar="PLOT", help=f"some of {', '.join(PLOTS_BY_NAME)} (default: all)")
     parser.add_argument("-j", "--jobs", type=int, default=MOST_JOBS, help=f"parallel runs, at most {MOST_JOBS}")
     parser.add_argument("--from-runs", action="store_true", help="plot the runs already in build/plots")
+    parser.add_argument("--model-zout", type=float, nargs=2, metavar=("OHM_1KHZ", "OHM_1MHZ"),
+                        help=f"the model's output impedance, used when {relative(MODEL_RUNS)} holds no model run")
     options = parser.parse_args(arguments)
     if unknown := [name for name in options.plots if name not in PLOTS_BY_NAME]:
         parser.error(f"no plot {', '.join(unknown)}; there are {', '.join(PLOTS_BY_NAME)}")

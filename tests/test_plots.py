@@ -2,6 +2,7 @@
 
 import importlib.util
 import pathlib
+import re
 import shutil
 import struct
 import subprocess
@@ -196,4 +197,168 @@ def test_missing_trace_fails(tmp_path, output, monkeypatch):
     monkeypatch.setattr(plots, "simulate", lambda *arguments, **settings: tmp_path / "spec")
     with pytest.raises(plots.PlotError, match="v\\(ready\\) missing"):
         plots.wake_up(None)
+    assert not output.exists() or not list(output.glob("*.png"))
+
+
+# spot figures and corners
+
+def test_rejection_and_spot_values():
+    print("reading spot values and rejections with known answers")
+    assert plots.rejection_db(1000) == pytest.approx(60)
+    assert plots.rejection_db(-1000j) == pytest.approx(60)
+    assert plots.rejection_db(0.001) == pytest.approx(-60)
+    frequency = np.logspace(3, 8, 101)
+    rising = 2 * frequency / 1e3
+    assert plots.at_spot(frequency, rising, 1e6) == pytest.approx(2000, rel=1e-9)
+    assert plots.at_spot(frequency, rising * 1j, 3.16e4) == pytest.approx(63.2, rel=1e-6)
+    with pytest.raises(plots.PlotError, match="outside the sweep"):
+        plots.at_spot(frequency, rising, 2e8)
+
+
+def test_worst_corner_in_both_orders():
+    print("picking the worst corner whichever comes first")
+    assert plots.worst_corner({"tt": 13.3, "ss_hot": 18.0}, lowest=False) == "ss_hot"
+    assert plots.worst_corner({"ss_hot": 18.0, "tt": 13.3}, lowest=False) == "ss_hot"
+    assert plots.worst_corner({"tt": 49.0, "ff_cold": 45.5}, lowest=True) == "ff_cold"
+    assert plots.worst_corner({"ff_cold": 45.5, "tt": 49.0}, lowest=True) == "ff_cold"
+    with pytest.raises(plots.PlotError, match="no corner"):
+        plots.worst_corner({}, lowest=True)
+
+
+def test_printed_value_refuses_a_missing_log_or_nan(tmp_path):
+    print("refusing a missing log and a value that is not finite")
+    folder = make_run(tmp_path / "a", log="zout_1mhz_ohm = nan\n")
+    with pytest.raises(plots.PlotError, match="not finite"):
+        plots.printed(folder, "zout_1mhz_ohm")
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.printed(folder, "zout_dc_ohm", "command.log")
+
+
+SPECTRA = """eurus plot test spectra
+itest 0 OUT dc 0 ac 1
+rout OUT MID {resistance}
+lout MID 0 1.6u
+vsupply SUP 0 dc 0 ac 1
+rtop SUP DIV {divider}
+rbottom DIV 0 1
+.control
+set num_threads=1
+ac dec 20 1k 100meg
+let zout = v(out)
+settype impedance zout
+let psrr_vdd = v(sup) / v(div)
+let psrr_vddo = 2 * v(sup) / v(div)
+let psrr_both = 10 * v(sup) / v(div)
+meas ac z1k find vm(out) at=1e3
+meas ac z1m find vm(out) at=1e6
+meas ac d1k find vdb(div) at=1e3
+meas ac d1m find vdb(div) at=1e6
+let vdd1k = -d1k
+let vdd1m = -d1m
+let vddo1k = -d1k + 6.0206
+let vddo1m = -d1m + 6.0206
+let both1k = -d1k + 20
+let both1m = -d1m + 20
+echo zout_1khz_ohm = $&z1k
+echo zout_1mhz_ohm = $&z1m
+echo psrr_vdd_1khz_db = $&vdd1k
+echo psrr_vdd_1mhz_db = $&vdd1m
+echo psrr_vddo_1khz_db = $&vddo1k
+echo psrr_vddo_1mhz_db = $&vddo1m
+echo psrr_both_1khz_db = $&both1k
+echo psrr_both_1mhz_db = $&both1m
+write zout.raw zout
+write psrr.raw psrr_vdd psrr_vddo psrr_both
+.endc
+.end
+"""
+CORNERS = {"tt": ("1.2", "27", 10, 999), "ss_cold": ("1.14", "0", 12, 499),
+           "ss_hot": ("1.14", "85", 20, 1999), "ff_cold": ("1.32", "0", 8, 299)}
+
+
+def spectra(tmp_path, bench, altered=None):
+    """Run the made-up spectra into one run folder a corner, as signoff sim would leave them."""
+    for corner, (vdd, temp, resistance, divider) in CORNERS.items():
+        folder = make_run(tmp_path / "spec" / bench / corner, header=f"* run at {corner}, {vdd} V, {temp} C")
+        (folder / "spectra.sp").write_text(SPECTRA.format(resistance=resistance, divider=divider))
+        run = subprocess.run(["ngspice", "-b", "spectra.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+        assert run.returncode == 0, run.stdout + run.stderr
+        log = run.stdout if corner != altered else run.stdout.replace("zout_1mhz_ohm = ", "zout_1mhz_ohm = 2*")
+        (folder / "run.log").write_text(log)
+    return tmp_path / "spec"
+
+
+def footnotes(monkeypatch):
+    """Keep every footnote that the plots pass to save."""
+    kept, original = [], plots.save
+
+    def save(fig, name, footnote):
+        kept.append(footnote)
+        return original(fig, name, footnote)
+
+    monkeypatch.setattr(plots, "save", save)
+    return kept
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_output_impedance_plot(tmp_path, output, monkeypatch):
+    print("drawing zout on made-up spectra, with the model read from its run")
+    spec = spectra(tmp_path, "zout")
+    model = tmp_path / "model"
+    (model / "ss_cold").mkdir(parents=True)
+    (model / "ss_cold" / "command.log").write_text("model at ss_cold\nzout_dc_ohm = 10.982\nzout_1mhz_ohm = 22.3392\n")
+    monkeypatch.setattr(plots, "MODEL_RUNS", model)
+    monkeypatch.setattr(plots, "simulate", lambda *arguments, **settings: spec)
+    kept = footnotes(monkeypatch)
+    plots.output_impedance(None)
+    assert "curves at tt and at ss_hot" in kept[0]
+    assert plots.printed(spec / "zout" / "tt", "zout_1khz_ohm") == pytest.approx(10, rel=1e-3)
+    assert (output / "zout.png").stat().st_size < plots.MOST_BYTES
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_output_impedance_needs_the_model(tmp_path, output, monkeypatch):
+    print("refusing zout with no model run and no model figures, then taking them as arguments")
+    spec = spectra(tmp_path, "zout")
+    monkeypatch.setattr(plots, "MODEL_RUNS", tmp_path / "no_model")
+    monkeypatch.setattr(plots, "simulate", lambda *arguments, **settings: spec)
+    with pytest.raises(plots.PlotError, match="no model run"):
+        plots.output_impedance(None)
+    assert not output.exists() or not list(output.glob("*.png"))
+    options = plots.argparse.Namespace(model_zout=[11.0, 22.3])
+    plots.output_impedance(options)
+    assert (output / "zout.png").is_file()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_output_impedance_refuses_a_garbled_figure(tmp_path, output, monkeypatch):
+    print("refusing zout whose printed 1 MHz figure is garbled")
+    spec = spectra(tmp_path, "zout", altered="ff_cold")
+    monkeypatch.setattr(plots, "MODEL_RUNS", tmp_path / "no_model")
+    monkeypatch.setattr(plots, "simulate", lambda *arguments, **settings: spec)
+    with pytest.raises(plots.PlotError, match="no number"):
+        plots.output_impedance(plots.argparse.Namespace(model_zout=[11.0, 22.3]))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_supply_rejection_plot(tmp_path, output, monkeypatch):
+    print("drawing psrr on made-up spectra, the worst corner being the least at 1 MHz")
+    spec = spectra(tmp_path, "psrr")
+    monkeypatch.setattr(plots, "simulate", lambda *arguments, **settings: spec)
+    kept = footnotes(monkeypatch)
+    plots.supply_rejection(None)
+    assert "curves at tt and at ff_cold" in kept[0]
+    assert plots.printed(spec / "psrr" / "tt", "psrr_vdd_1khz_db") == pytest.approx(60, abs=0.01)
+    assert (output / "psrr.png").stat().st_size < plots.MOST_BYTES
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_supply_rejection_refuses_a_curve_that_disagrees(tmp_path, output, monkeypatch):
+    print("refusing psrr whose printed figure disagrees with its curve")
+    spec = spectra(tmp_path, "psrr")
+    log = spec / "psrr" / "ss_hot" / "run.log"
+    log.write_text(re.sub(r"(?m)^psrr_vddo_1mhz_db = \S+", "psrr_vddo_1mhz_db = 30", log.read_text()))
+    monkeypatch.setattr(plots, "simulate", lambda *arguments, **settings: spec)
+    with pytest.raises(plots.PlotError, match="the curve gives"):
+        plots.supply_rejection(None)
     assert not output.exists() or not list(output.glob("*.png"))
