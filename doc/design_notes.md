@@ -389,3 +389,24 @@ stage stays push-pull only until one diode current reaches zero, near 220 to 236
 against a 320 uA peak, and a longer L moves that point by 3 to 8 %. hd3 follows Iq closely (0.9 dB for
 2.7 % more Iq). Neither trial is kept: the first loses 6 deg of margin and its start-up run, and the
 second, 1 dB better, still costs settle 0.5 ns and the supply 0.8 uA of margin. The row stays printed.
+
+## Supply rejection below 60 dB at 1 MHz
+
+The `psrr` bench ripples VDD alone, VDDO alone, and both together, as the chip ties them. With VDD or
+VDDO alone the rejection at 1 MHz is only 19 to 22 dB at every corner, and it was 22 to 25 dB before the
+power-down and follower modes existed (commit 5625b3d, schematic), because Mp's source is on VDDO while
+GP is set from VDD, so each supply alone moves OUT by about gm_p Zout. The two effects cancel when both
+move together. That figure fell from 61.3 dB at tt, 1 MHz, on the schematic before the modes to
+49.2 dB. Run commit by commit, the compensation rework of the phase-margin repair took 7.2 dB (54.1 dB),
+the drawn core and the power-down switch 0.7 dB, the 30 fF wire-load estimate on VTP 0.7 dB, and the
+follower mode 3.5 dB. Follower mode opened two paths in inverting mode: the idle NMOS pair's sources and
+drains were held at VDD, so its gate overlap coupled the ripple into X and the non-inverting input, and
+the input switch's 64 um gate was held at VDD, which coupled it into the PMOS pair's common source. The
+idle pair's common node and fold nodes are now held at VCM by small NMOS switches with the fold sources
+off, and the switch is held off with its gate on the common source. With both supplies the figure rose
+from 49.3 to 53.7 dB at tt, 47.5 to 49.3 dB at ss_cold and 48.8 to 55.5 dB at ff_cold, and fell from
+52.3 to 51.0 dB at ss_hot, where the removed paths had partly cancelled others. The row benches moved by
+noise only, and the mode change got faster (0.55 to 0.35 us at tt), because the idle fold nodes no
+longer start from VDD. Tying the preamplifier's tail to a quiet supply, as a check only, gave 56.1 dB at
+ss_cold, so the tail is the largest path left. The 60 dB target is not met and stays on
+`signoff/pending`.
