@@ -8,7 +8,8 @@ import sys
 import numpy as np
 
 from model import equations
-from model.simulation import Runner, SimulationError, inputs_text, nodesets, output_fingers, progress, read_raw
+from model.simulation import (Runner, SimulationError, block_fingers, inputs_text, output_fingers, progress,
+                              read_raw)
 
 WORKERS = 4
 SEEDS = 200
@@ -18,12 +19,18 @@ NOISE_BAND_HZ = (1e3, 100e6)
 SPOT_HZ = 1e6
 BLOCKS = ("xbias", "xpre", "xcore")
 
-OPERATING = ["vtp_v", "vsn_v", "pair_cm_v", "iref_ua", "mn_ua", "mp_ua"]
-GAINS = ["mn_ua", "mp_ua", "k_n", "k_p", "balance_x_mv", "iq_balance_ua", "s_n", "s_p", "g_out_s", "a_pre"]
-DEVICES = ["gmid_mn", "gmid_mp", "gmid_diode_n", "gmid_diode_p", "gmid_pair", "vov_mn_v", "vov_mp_v",
-           "vov_diode_n_v", "vov_diode_p_v", "diode_n_ua", "diode_p_ua", "sink_ua", "pair_ua", "gm_ratio_n",
-           "feedback_ohm"]
-MISMATCH = ["vsn_v", "mn_ua", "mp_ua", "iref_ua", "preamp_out_mv"]
+# figures of every run of a block, then those of its nominal run alone
+RESULTS = {
+    "bias": (["vtp_v", "iref_ua"], []),
+    "preamp": (["preamp_out_mv", "pair_cm_v"], ["a_pre", "feedback_ohm"]),
+    "replica": (["vsni_v", "iref_node_v"], []),
+    "ea_n": (["restore_v", "gn_v"], ["diode_ua", "sink_ua", "pair_ua", "gm_ratio", "gm_ratio_gds", "gmid_diode",
+                                     "gmid_pair", "sink_ratio", "gain", "sink_gain"]),
+    "ea_p": (["restore_v", "gp_v"], ["diode_ua", "fold_ua", "sink_ua", "pair_ua", "gm_ratio", "gm_ratio_gds",
+                                     "gmid_diode", "gmid_pair", "sink_ratio", "gain", "sink_gain"]),
+    "output": (["mn_ua", "mp_ua"], ["gmid_mn", "gmid_mp", "vov_mn_v", "vov_mp_v", "gmid_mn_step", "gmid_mp_step",
+                                    "g_out_s"]),
+}
 RPPD = ["rppd_ohm", "rppd_noise_ratio"]
 
 
@@ -35,65 +42,196 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def simulate(runner, kelvin, fingers):
+class Blocks:
+    """Runs of each block alone, nominal first, then one process per mismatch seed."""
+
+    def __init__(self, runner, pool):
+        self.runner = runner
+        self.pool = pool
+
+    def nominal(self, block, parameters):
+        every, alone = RESULTS[block]
+        inputs = inputs_text(parameters, {"nominal": 1, "gate_nominal": 0.0})
+        return self.pool.submit(lambda: self.runner.run(block, f"{block}/nominal", every + alone, inputs)[0])
+
+    def seeds(self, block, parameters, gate=0.0):
+        inputs = inputs_text(parameters, {"nominal": 0, "gate_nominal": gate})
+        return [self.pool.submit(lambda seed=seed: self.runner.run(block, f"{block}/seed_{seed:04d}", RESULTS[block][0],
+                                                                   inputs, seed)[0])
+                for seed in range(1, SEEDS + 1)]
+
+
+def simulate(runner, kelvin):
     """Every block simulation, four ngspice processes at a time."""
     pool = concurrent.futures.ThreadPoolExecutor(WORKERS)
     try:
-        return simulate_on(pool, runner, kelvin, fingers)
+        return simulate_on(pool, runner, kelvin)
     finally:
-        # drop the seeds still queued, so that a failed simulation ends the bench at once
+        # drop the runs still queued, so that a failed simulation ends the bench at once
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def simulate_on(pool, runner, kelvin, fingers):
-    # start from the blocks at rest, whose voltages every later deck starts from
-    progress("block simulations: operating point, opened main loop, rppd noise")
-    operating = pool.submit(runner.run, "operating", "operating", OPERATING)
+def simulate_on(pool, runner, kelvin):
+    blocks = Blocks(runner, pool)
     loop = pool.submit(runner.run, "loop", "loop", [])
     rppd = pool.submit(runner.run, "rppd_noise", "rppd_noise", RPPD, inputs_text(control={"kelvin": kelvin}))
-    rest, where = operating.result()
-    nominal = {"vtp_nominal": rest["vtp_v"], "vsni_nominal": rest["vsn_v"], "pair_cm_nominal": rest["pair_cm_v"]}
-    shared = inputs_text(nominal, cards=nodesets(where / "operating_nodes.txt"))
 
-    # run the gains, the mismatch seeds and the devices
-    progress(f"block simulations: gains, devices and {SEEDS} mismatch seeds on {WORKERS} processes")
-    gains = pool.submit(runner.run, "gains", "gains", GAINS, shared)
-    reference = pool.submit(runner.run, "mismatch", "mismatch/nominal", MISMATCH, shared)
-    seeds = [pool.submit(runner.run, "mismatch", f"mismatch/seed_{seed:04d}", MISMATCH, shared, seed)
-             for seed in range(1, SEEDS + 1)]
-    gain = gains.result()[0]
-    sizes = {"mn_w": fingers["mn"][1], "mn_l": fingers["mn"][2], "mp_w": fingers["mp"][1], "mp_l": fingers["mp"][2]}
-    currents = {"mn_finger_a": gain["iq_balance_ua"] * 1e-6 / fingers["mn"][0],
-                "mp_finger_a": gain["iq_balance_ua"] * 1e-6 / fingers["mp"][0]}
-    devices = pool.submit(runner.run, "devices", "devices", DEVICES, inputs_text(nominal | sizes, currents))
-    samples = []
-    for done, future in enumerate(seeds, 1):
-        samples.append(future.result()[0])
-        if done % 50 == 0:
-            progress(f"  {done} of {SEEDS} seeds done")
-    return {"operating": rest, "gains": gain, "devices": devices.result()[0], "reference": reference.result()[0],
-            "seeds": samples, "loop": loop.result()[1], "rppd": rppd.result()[0]}
+    # pass each block's nominal output to the blocks that it feeds
+    progress("nominal block runs: bias, preamplifier and replica, error amplifiers, output")
+    nominal = {"bias": blocks.nominal("bias", {}).result()}
+    voltages = {"vtp_nominal": nominal["bias"]["vtp_v"], "iref_nominal": nominal["bias"]["iref_ua"] * 1e-6}
+    preamp, replica = blocks.nominal("preamp", voltages), blocks.nominal("replica", voltages)
+    nominal |= {"preamp": preamp.result(), "replica": replica.result()}
+    voltages |= {"pair_cm_nominal": nominal["preamp"]["pair_cm_v"], "vsni_nominal": nominal["replica"]["vsni_v"],
+                 "gn_nominal": 0.0, "gp_nominal": 0.0}
+    ea_n, ea_p = blocks.nominal("ea_n", voltages), blocks.nominal("ea_p", voltages)
+    nominal |= {"ea_n": ea_n.result(), "ea_p": ea_p.result()}
+    voltages |= {"gn_nominal": nominal["ea_n"]["gn_v"], "gp_nominal": nominal["ea_p"]["gp_v"]}
+    nominal["output"] = blocks.nominal("output", voltages).result()
+
+    # run every block's mismatch seeds on the nominal voltages of its neighbours
+    progress(f"block Monte Carlo: {SEEDS} seeds of each of {len(RESULTS)} blocks on {WORKERS} processes")
+    gates = {"ea_n": voltages["gn_nominal"], "ea_p": voltages["gp_nominal"]}
+    pending = {block: blocks.seeds(block, voltages, gates.get(block, 0.0)) for block in RESULTS}
+    seeds = {}
+    for block, futures in pending.items():
+        seeds[block] = [future.result() for future in futures]
+        progress(f"  {block}: {len(futures)} seeds done")
+    return {"nominal": nominal, "seeds": seeds, "loop": loop.result()[1], "rppd": rppd.result()[0]}
 
 
-def block_spreads(results, k_n, k_p):
-    """Offsets of each error amplifier and the replica chain's error, from the block Monte Carlo.
+def block_spreads(results):
+    """Mean and sigma of each block's Monte Carlo against its own nominal run."""
+    nominal, seeds = results["nominal"], results["seeds"]
 
-    Each sample holds one core with its replica loop closed, so the replica's shift of VSN is taken
-    out of Mn's and Mp's currents before they are referred to PA-PB.
-    """
-    reference, seeds, gain = results["reference"], results["seeds"], results["gains"]
-    mn = np.array([seed["mn_ua"] for seed in seeds])
-    mp = np.array([seed["mp_ua"] for seed in seeds])
-    vsn_shift = np.array([seed["vsn_v"] for seed in seeds]) - reference["vsn_v"]
-    preamp = np.array([seed["preamp_out_mv"] for seed in seeds]) - reference["preamp_out_mv"]
-    vos_n = (mn / reference["mn_ua"] * np.exp(-gain["s_n"] * vsn_shift) - 1.0) / k_n
-    vos_p = (mp / reference["mp_ua"] * np.exp(-gain["s_p"] * vsn_shift) - 1.0) / k_p
-    replica = equations.replica_error(k_n, k_p, gain["s_n"], gain["s_p"], vsn_shift)
+    def values(block, name):
+        return np.array([seed[name] for seed in seeds[block]])
 
-    def pair(values):
-        return float(np.mean(values)), float(np.std(values, ddof=1))
+    def pair(samples):
+        return float(np.mean(samples)), float(np.std(samples, ddof=1))
 
-    return {"vos_n": pair(vos_n), "vos_p": pair(vos_p), "replica": pair(replica), "preamp": pair(preamp * 1e-3)}
+    return {
+        "vos_n": pair(equations.offset_from_restoring("ea_n", values("ea_n", "restore_v"))),
+        "vos_p": pair(equations.offset_from_restoring("ea_p", values("ea_p", "restore_v"))),
+        "vsni": pair(values("replica", "vsni_v") - nominal["replica"]["vsni_v"]),
+        "iref": pair(values("bias", "iref_ua") / nominal["bias"]["iref_ua"] - 1.0),
+        "mn": pair(values("output", "mn_ua") / nominal["output"]["mn_ua"] - 1.0),
+        "mp": pair(values("output", "mp_ua") / nominal["output"]["mp_ua"] - 1.0),
+        "preamp": pair((values("preamp", "preamp_out_mv") - nominal["preamp"]["preamp_out_mv"]) * 1e-3),
+    }
+
+
+def amplifier_gains(nominal):
+    """A of each error amplifier from its gm ratio, k = A (gm/ID) of its output device, and the sink terms."""
+    ea_n, ea_p, output = nominal["ea_n"], nominal["ea_p"], nominal["output"]
+    a_n, a_p = ea_n["gm_ratio"], ea_p["gm_ratio"]
+    return {"a_n": a_n, "a_p": a_p,
+            "k_n": equations.device_gain(a_n, output["gmid_mn"]),
+            "k_p": equations.device_gain(a_p, output["gmid_mp"]),
+            "s_n": ea_n["sink_gain"] * output["gmid_mn"],
+            "s_p": ea_p["sink_gain"] * output["gmid_mp"]}
+
+
+def quiescent(results, fingers):
+    """Iq over mismatch, the output offset and the model's own parameters."""
+    nominal = results["nominal"]
+    ea_n, ea_p, output = nominal["ea_n"], nominal["ea_p"], nominal["output"]
+    gains = amplifier_gains(nominal)
+    k_n, k_p, s_n, s_p = gains["k_n"], gains["k_p"], gains["s_n"], gains["s_p"]
+    spreads = block_spreads(results)
+
+    # compose Iq0 from the replica's VSNI, each diode at that VSNI and the output's copy of it
+    iq0 = equations.nominal_current(output["mn_ua"], output["mp_ua"], k_n, k_p)
+    balance0 = equations.nominal_balance(output["mn_ua"], output["mp_ua"], k_n, k_p)
+
+    # draw Iq and the balance of PA-PB, then the preamplifier's own offset
+    iq, balance = equations.draw_iq(iq0, k_n, k_p, s_n, s_p, spreads, SAMPLES, SAMPLE_SEED)
+    preamp = np.random.default_rng(SAMPLE_SEED + 1).normal(*spreads["preamp"], SAMPLES)
+    a_pre = nominal["preamp"]["a_pre"]
+    vos_out = equations.output_offset(balance0 + balance, preamp, a_pre)
+
+    # split the spread by mechanism
+    sigma_n, sigma_p = spreads["vos_n"][1], spreads["vos_p"][1]
+    share_n, share_p = equations.amplifier_shares(k_n, k_p, sigma_n, sigma_p)
+    weight_n, weight_p = equations.loop_weights(k_n, k_p)
+
+    figures = {
+        "iq_mean_ua": float(np.mean(iq)),
+        "iq_spread": equations.spread(iq),
+        "yield": equations.window_yield(iq),
+        "yield_gaussian": equations.gaussian_yield(float(np.mean(iq)), float(np.std(iq, ddof=1))),
+        "vos_out_mean_mv": float(np.mean(vos_out) * 1e3),
+        "vos_out_sigma_mv": float(np.std(vos_out, ddof=1) * 1e3),
+        "iq_nominal_ua": iq0,
+        "iq_nominal_n_ua": output["mn_ua"],
+        "iq_nominal_p_ua": output["mp_ua"],
+        "vsni_nominal_v": nominal["replica"]["vsni_v"],
+        "iref_nominal_ua": nominal["bias"]["iref_ua"],
+        "copy_n": output["mn_ua"] / ea_n["diode_ua"],
+        "copy_n_fingers": fingers["mn"] / fingers["diode_n"],
+        "copy_p": output["mp_ua"] / ea_p["fold_ua"],
+        "copy_p_fingers": fingers["mp"] / fingers["diode_p"],
+        "iq_spread_amplifiers": float(np.hypot(share_n, share_p)),
+        "iq_spread_ea_n": share_n,
+        "iq_spread_ea_p": share_p,
+        "iq_spread_replica": abs(equations.replica_error(k_n, k_p, s_n, s_p, spreads["vsni"][1])),
+        "iq_spread_iref": spreads["iref"][1],
+        "iq_spread_devices": float(np.hypot(weight_n * spreads["mn"][1], weight_p * spreads["mp"][1])),
+        "iq_spread_unsplit": equations.unsplit_spread(k_n, k_p, sigma_n, sigma_p),
+        "a_n": gains["a_n"],
+        "a_n_gds": ea_n["gm_ratio_gds"],
+        "a_n_measured": ea_n["gain"],
+        "a_p": gains["a_p"],
+        "a_p_gds": ea_p["gm_ratio_gds"],
+        "a_p_measured": ea_p["gain"],
+        "a_max": equations.worst_gain(gains["a_n"], gains["a_p"]),
+        "k_n_per_v": k_n,
+        "k_p_per_v": k_p,
+        "s_n_per_v": s_n,
+        "s_p_per_v": s_p,
+        "vos_n_sigma_mv": sigma_n * 1e3,
+        "vos_p_sigma_mv": sigma_p * 1e3,
+        "vos_n_mean_mv": spreads["vos_n"][0] * 1e3,
+        "vos_p_mean_mv": spreads["vos_p"][0] * 1e3,
+        "vsni_sigma_mv": spreads["vsni"][1] * 1e3,
+        "vsni_mean_mv": spreads["vsni"][0] * 1e3,
+        "iref_sigma_pct": spreads["iref"][1] * 100,
+        "mn_sigma_pct": spreads["mn"][1] * 100,
+        "mp_sigma_pct": spreads["mp"][1] * 100,
+        "preamp_vos_sigma_mv": spreads["preamp"][1] / abs(a_pre) * 1e3,
+        "a_pre": a_pre,
+        "gmid_mn": output["gmid_mn"],
+        "gmid_mp": output["gmid_mp"],
+        "gmid_mn_step": output["gmid_mn_step"],
+        "gmid_mp_step": output["gmid_mp_step"],
+        "vov_mn_v": output["vov_mn_v"],
+        "vov_mp_v": output["vov_mp_v"],
+        "gmid_diode_n": ea_n["gmid_diode"],
+        "gmid_diode_p": ea_p["gmid_diode"],
+        "gmid_pair": ea_n["gmid_pair"],
+    }
+    return figures, iq, k_n + k_p, iq0
+
+
+def impedance(results, k_total, iq0):
+    """Closed-loop output impedance, at DC from the block gains, at the spot frequency from the opened loop."""
+    nominal, loop = results["nominal"], results["loop"]
+
+    # close the loop at DC on the block gains
+    g_m = k_total * iq0 * 1e-6
+    zout_dc, loop_gain_dc = equations.dc_output_impedance(nominal["output"]["g_out_s"],
+                                                          1.0 / nominal["preamp"]["feedback_ohm"],
+                                                          nominal["preamp"]["a_pre"], g_m)
+
+    # close it at the spot frequency on the opened loop's AC results
+    opened = read_raw(loop / "loop_open.raw", ["frequency", "t_open"])
+    unloaded = read_raw(loop / "loop_zout.raw", ["frequency", "v(out)"])
+    loop_gain = equations.at_frequency(opened["frequency"].real, opened["t_open"], SPOT_HZ)
+    z_open = equations.at_frequency(unloaded["frequency"].real, unloaded["v(out)"], SPOT_HZ)
+    return {"zout_dc_ohm": zout_dc,
+            "zout_1mhz_ohm": abs(complex(equations.closed_loop_impedance(z_open, loop_gain))),
+            "loop_gain_dc": loop_gain_dc,
+            "loop_gain_1mhz": abs(loop_gain)}
 
 
 def block_noise(path):
@@ -123,76 +261,6 @@ def block_noise(path):
     return raw["frequency"].real, {block: np.sqrt(values) for block, values in power.items()}
 
 
-def quiescent(results):
-    """Iq over mismatch, the output offset and the model's own parameters."""
-    gain, device = results["gains"], results["devices"]
-
-    # take A of each error amplifier from its gain to the output current and the device's gm/ID
-    a_n = abs(gain["k_n"]) / device["gmid_mn"]
-    a_p = abs(gain["k_p"]) / device["gmid_mp"]
-    k_n = equations.device_gain(a_n, device["gmid_mn"])
-    k_p = equations.device_gain(a_p, device["gmid_mp"])
-    spreads = block_spreads(results, k_n, k_p)
-
-    # draw Iq and the balance of PA-PB, then the preamplifier's own offset
-    iq0 = gain["iq_balance_ua"]
-    iq, balance = equations.draw_iq(iq0, k_n, k_p, spreads, SAMPLES, SAMPLE_SEED)
-    preamp = np.random.default_rng(SAMPLE_SEED + 1).normal(*spreads["preamp"], SAMPLES)
-    vos_out = equations.output_offset(gain["balance_x_mv"] * 1e-3 + balance, preamp, gain["a_pre"])
-
-    # split the spread into the amplifiers' share and the replica's
-    sigma_n, sigma_p = spreads["vos_n"][1], spreads["vos_p"][1]
-    amplifiers = np.hypot(equations.split_error(k_n, k_p, sigma_n, 0.0), equations.split_error(k_n, k_p, 0.0, sigma_p))
-
-    figures = {
-        "iq_mean_ua": float(np.mean(iq)),
-        "iq_spread": equations.spread(iq),
-        "yield": equations.window_yield(iq),
-        "yield_gaussian": equations.gaussian_yield(float(np.mean(iq)), float(np.std(iq, ddof=1))),
-        "vos_out_sigma_mv": float(np.std(vos_out, ddof=1) * 1e3),
-        "iq_nominal_ua": iq0,
-        "iq_spread_amplifiers": float(amplifiers),
-        "iq_spread_replica": spreads["replica"][1],
-        "iq_spread_unsplit": equations.unsplit_spread(k_n, k_p, sigma_n, sigma_p),
-        "a_n": a_n,
-        "a_p": a_p,
-        "a_max": equations.worst_gain(a_n, a_p),
-        "gm_ratio_n": device["gm_ratio_n"],
-        "k_n_per_v": k_n,
-        "k_p_per_v": k_p,
-        "vos_n_sigma_mv": sigma_n * 1e3,
-        "vos_p_sigma_mv": sigma_p * 1e3,
-        "vos_n_mean_mv": spreads["vos_n"][0] * 1e3,
-        "vos_p_mean_mv": spreads["vos_p"][0] * 1e3,
-        "replica_mean_pct": spreads["replica"][0] * 100,
-        "preamp_vos_sigma_mv": spreads["preamp"][1] / abs(gain["a_pre"]) * 1e3,
-    }
-    for name in ["gmid_mn", "gmid_mp", "gmid_diode_n", "gmid_diode_p", "gmid_pair",
-                 "vov_mn_v", "vov_mp_v", "vov_diode_n_v", "vov_diode_p_v"]:
-        figures[name] = device[name]
-    return figures, iq, k_n + k_p
-
-
-def impedance(results, k_total):
-    """Closed-loop output impedance from the open-loop output conductance and the return ratio."""
-    gain, device, loop = results["gains"], results["devices"], results["loop"]
-
-    # close the loop at DC on the block gains
-    g_m = k_total * gain["iq_balance_ua"] * 1e-6
-    zout_dc, loop_gain_dc = equations.dc_output_impedance(gain["g_out_s"], 1.0 / device["feedback_ohm"],
-                                                          gain["a_pre"], g_m)
-
-    # close it at the spot frequency on the opened loop's AC results
-    opened = read_raw(loop / "loop_open.raw", ["frequency", "t_open"])
-    unloaded = read_raw(loop / "loop_zout.raw", ["frequency", "v(out)"])
-    loop_gain = equations.at_frequency(opened["frequency"].real, opened["t_open"], SPOT_HZ)
-    z_open = equations.at_frequency(unloaded["frequency"].real, unloaded["v(out)"], SPOT_HZ)
-    return {"zout_dc_ohm": zout_dc,
-            "zout_1mhz_ohm": abs(complex(equations.closed_loop_impedance(z_open, loop_gain))),
-            "loop_gain_dc": loop_gain_dc,
-            "loop_gain_1mhz": abs(loop_gain)}
-
-
 def output_noise(results):
     """Output-noise estimate over the band, each block's open-loop noise divided by |1 + T| with the load."""
     loop = results["loop"]
@@ -210,12 +278,21 @@ def output_noise(results):
 
 
 def model(results, fingers):
-    figures, iq, k_total = quiescent(results)
-    figures |= impedance(results, k_total) | output_noise(results)
-    figures |= {"rppd_noise_ratio": results["rppd"]["rppd_noise_ratio"], "mn_fingers": fingers["mn"][0],
-                "mp_fingers": fingers["mp"][0], "mismatch_seeds": len(results["seeds"])}
-    first = ["iq_mean_ua", "iq_spread", "yield", "vos_out_sigma_mv", "zout_dc_ohm", "zout_1mhz_ohm", "noise_out_uvrms"]
+    figures, iq, k_total, iq0 = quiescent(results, fingers)
+    figures |= impedance(results, k_total, iq0) | output_noise(results)
+    figures |= {"rppd_noise_ratio": results["rppd"]["rppd_noise_ratio"], "mn_fingers": fingers["mn"],
+                "mp_fingers": fingers["mp"], "mismatch_seeds": SEEDS}
+    first = ["iq_mean_ua", "iq_spread", "yield", "vos_out_sigma_mv", "zout_dc_ohm", "zout_1mhz_ohm",
+             "noise_out_uvrms"]
     return {name: figures[name] for name in first} | figures, iq
+
+
+def check_fingers(schematic, simulated):
+    """Refuse a simulated core whose Mn or Mp differs from the schematics that the block runs take."""
+    for device in ("mn", "mp"):
+        if simulated[device][0] != schematic[device]:
+            raise SimulationError(f"{device} has {simulated[device][0]} fingers in the simulated core and "
+                                  f"{schematic[device]} in the block schematics")
 
 
 def main():
@@ -223,10 +300,11 @@ def main():
         settings = environment()
         folder = pathlib.Path(settings["SIGNOFF_DIR"])
         netlist = pathlib.Path(settings["SIGNOFF_NETLIST"])
-        fingers = output_fingers(netlist.read_text())
-        progress(f"model at {settings['SIGNOFF_CORNER']}: Mn in {fingers['mn'][0]} fingers, Mp in {fingers['mp'][0]}")
+        fingers = block_fingers()
+        check_fingers(fingers, output_fingers(netlist.read_text()))
+        progress(f"model at {settings['SIGNOFF_CORNER']}: Mn in {fingers['mn']} fingers, Mp in {fingers['mp']}")
         runner = Runner(folder, settings["SIGNOFF_HEADER"], netlist)
-        results = simulate(runner, float(settings["SIGNOFF_TEMP"]) + 273.15, fingers)
+        results = simulate(runner, float(settings["SIGNOFF_TEMP"]) + 273.15)
 
         # refuse the noise estimate if rppd is silent in .noise, because the resistors would be left out
         ratio = results["rppd"]["rppd_noise_ratio"]

@@ -8,6 +8,11 @@ from scipy import stats
 WINDOW_UA = (75.0, 260.0)
 
 
+def pair_gain(gm_pair, g_diode):
+    """A = gm_pair / (2 g_diode): PA-PB to the diode node of one error-amplifier half."""
+    return gm_pair / (2.0 * g_diode)
+
+
 def device_gain(a, gm_id):
     """k = A (gm/ID): the fraction of Iq moved by one volt at PA-PB."""
     return a * gm_id
@@ -16,6 +21,20 @@ def device_gain(a, gm_id):
 def amplifier_error(a, gm_id, vos):
     """dIq/Iq of one error amplifier alone, A Vos (gm/ID), which is 2 A Vos / Vov in square law."""
     return device_gain(a, gm_id) * vos
+
+
+def offset_from_restoring(amplifier, restoring):
+    """Vos of an error amplifier from the PA-PB that restores its gate voltage.
+
+    Raising PA lowers Mn's current through ea_n and raises Mp's through ea_p's fold. An ea_n whose
+    device runs high needs a positive PA-PB to restore GN, and an ea_p whose device runs high needs a
+    negative one to restore GP, so Vos_n = +x and Vos_p = -x, each positive where its device's current
+    rises.
+    """
+    signs = {"ea_n": 1.0, "ea_p": -1.0}
+    if amplifier not in signs:
+        raise ValueError(f"no error amplifier {amplifier}")
+    return signs[amplifier] * np.asarray(restoring, dtype=float)
 
 
 def loop_weights(k_n, k_p):
@@ -37,15 +56,70 @@ def split_error(k_n, k_p, vos_n, vos_p):
     return weight_n * k_n * vos_n + weight_p * k_p * vos_p
 
 
-def balance_shift(k_n, k_p, vos_n, vos_p):
-    """The change of PA-PB with which the main loop balances the two offsets."""
-    return (k_n * vos_n - k_p * vos_p) / (k_n + k_p)
-
-
-def replica_error(k_n, k_p, s_n, s_p, vsn_shift):
-    """dIq/Iq from a replica-chain shift of VSN. Both amplifiers' sinks follow VSN, so the loop does not halve it."""
+def device_error(k_n, k_p, error_n, error_p):
+    """dIq/Iq from Mn's and Mp's own current errors at fixed gates, (k_p e_Mn + k_n e_Mp) / (k_n + k_p)."""
     weight_n, weight_p = loop_weights(k_n, k_p)
-    return (weight_n * s_n + weight_p * s_p) * vsn_shift
+    return weight_n * error_n + weight_p * error_p
+
+
+def replica_error(k_n, k_p, s_n, s_p, vsni_shift):
+    """dIq/Iq from a replica-chain shift of VSNI, (k_p s_n + k_n s_p) / (k_n + k_p) dVSNI.
+
+    s = d ln(I)/dVSNI of Mn (Mp) through its own error amplifier's sinks. Both amplifiers' sinks follow
+    VSNI, so the loop does not halve it.
+    """
+    weight_n, weight_p = loop_weights(k_n, k_p)
+    return (weight_n * s_n + weight_p * s_p) * vsni_shift
+
+
+def reference_error(iref_error):
+    """dIq/Iq from the IREF copy, the whole of its relative error, because the replica scales Iq by IREF."""
+    return np.asarray(iref_error, dtype=float)
+
+
+def balance_shift(k_n, k_p, error_n, error_p):
+    """PA-PB with which the main loop balances Mn's and Mp's relative errors, (e_n - e_p) / (k_n + k_p)."""
+    return (error_n - error_p) / (k_n + k_p)
+
+
+def nominal_current(iq_n, iq_p, k_n, k_p):
+    """Iq0 from the two nominal copies, ln Iq0 = (k_p ln Iq_n + k_n ln Iq_p) / (k_n + k_p).
+
+    Mn carries Iq_n exp(-k_n x) and Mp carries Iq_p exp(k_p x), and the loop sets x where they agree.
+    """
+    weight_n, weight_p = loop_weights(k_n, k_p)
+    if iq_n <= 0 or iq_p <= 0:
+        raise ValueError(f"the output stage carries no current (Mn {iq_n}, Mp {iq_p})")
+    return math.exp(weight_n * math.log(iq_n) + weight_p * math.log(iq_p))
+
+
+def nominal_balance(iq_n, iq_p, k_n, k_p):
+    """PA-PB at which the two nominal copies agree, ln(Iq_n / Iq_p) / (k_n + k_p)."""
+    return math.log(iq_n / iq_p) / (k_n + k_p)
+
+
+def amplifier_shares(k_n, k_p, sigma_n, sigma_p):
+    """sigma(Iq)/Iq of each amplifier's offset alone, k_n k_p sigmaVos / (k_n + k_p)."""
+    return split_error(k_n, k_p, sigma_n, 0.0), split_error(k_n, k_p, 0.0, sigma_p)
+
+
+def draw_iq(iq0, k_n, k_p, s_n, s_p, spreads, count, seed):
+    """Iq samples from the block spreads, and the PA-PB shift of each.
+
+    dIq/Iq = IREF error + replica error + split error + device error. spreads holds a (mean, sigma) pair
+    for vos_n, vos_p, vsni (V) and iref, mn, mp (fraction of the nominal current).
+    """
+    generator = np.random.default_rng(seed)
+    draws = {name: generator.normal(*spreads[name], count) for name in ("vos_n", "vos_p", "vsni", "iref", "mn", "mp")}
+    relative = (reference_error(draws["iref"])
+                + replica_error(k_n, k_p, s_n, s_p, draws["vsni"])
+                + split_error(k_n, k_p, draws["vos_n"], draws["vos_p"])
+                + device_error(k_n, k_p, draws["mn"], draws["mp"]))
+
+    # leave the reference out of PA-PB, because it moves both devices alike
+    error_n = k_n * draws["vos_n"] + draws["mn"] + s_n * draws["vsni"]
+    error_p = k_p * draws["vos_p"] + draws["mp"] + s_p * draws["vsni"]
+    return iq0 * (1.0 + relative), balance_shift(k_n, k_p, error_n, error_p)
 
 
 def output_offset(balance, preamp_out, a_pre, beta=0.5):
@@ -61,19 +135,6 @@ def worst_gain(a_n, a_p):
 def unsplit_spread(k_n, k_p, sigma_n, sigma_p):
     """The specification's form, 2 sqrt2 A sigmaVos / Vov, taken with the worse amplifier's k and offset."""
     return math.sqrt(2.0) * max(k_n, k_p) * max(sigma_n, sigma_p)
-
-
-def draw_iq(iq0, k_n, k_p, spreads, count, seed):
-    """Iq samples with dIq/Iq = replica error + split error, and the PA-PB shift of each.
-
-    spreads holds a (mean, sigma) pair for vos_n, vos_p (V) and replica (fraction of Iq).
-    """
-    generator = np.random.default_rng(seed)
-    vos_n = generator.normal(*spreads["vos_n"], count)
-    vos_p = generator.normal(*spreads["vos_p"], count)
-    replica = generator.normal(*spreads["replica"], count)
-    relative = replica + split_error(k_n, k_p, vos_n, vos_p)
-    return iq0 * (1.0 + relative), balance_shift(k_n, k_p, vos_n, vos_p)
 
 
 def spread(samples):

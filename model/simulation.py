@@ -9,7 +9,8 @@ import sys
 
 import numpy as np
 
-DECKS = pathlib.Path(__file__).resolve().parent / "decks"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "model" / "decks"
 
 # model files whose sections have a mismatch variant
 MISMATCH_FILES = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
@@ -114,6 +115,34 @@ def output_fingers(netlist):
     return fingers
 
 
+def device_fingers(netlist, device, source):
+    """Finger count of one named device in a block's schematic."""
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == device.lower():
+            sizes = dict(re.findall(r"(\w+)=([-+.\w]+)", line))
+            try:
+                return int(sizes.get("ng", "1"))
+            except ValueError:
+                raise SimulationError(f"{source}: {device} has an unreadable finger count {sizes['ng']}") from None
+    raise SimulationError(f"{source}: no device {device}")
+
+
+def block_fingers(root=ROOT):
+    """Fingers of the output devices and of the diodes that they copy, from the block schematics."""
+    spice = pathlib.Path(root) / "spice"
+    texts = {}
+    for block in ("eurus_output", "eurus_ea_n", "eurus_ea_p"):
+        path = spice / f"{block}.spice"
+        if not path.is_file():
+            raise SimulationError(f"{block}: no schematic at {path}")
+        texts[block] = path.read_text()
+    return {"mn": device_fingers(texts["eurus_output"], "XMn", "eurus_output"),
+            "mp": device_fingers(texts["eurus_output"], "XMp", "eurus_output"),
+            "diode_n": device_fingers(texts["eurus_ea_n"], "XMda", "eurus_ea_n"),
+            "diode_p": device_fingers(texts["eurus_ea_p"], "XMdp", "eurus_ea_p")}
+
+
 def spice_number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
@@ -188,7 +217,7 @@ class Runner:
         (where / "inputs.spice").write_text(inputs or "* no inputs\n")
         text = (DECKS / f"{deck}.sp").read_text()
         for key, path in (("SIGNOFF_HEADER", where / "header.spice"), ("SIGNOFF_NETLIST", self.netlist),
-                          ("MODEL_INPUTS", where / "inputs.spice")):
+                          ("MODEL_INPUTS", where / "inputs.spice"), ("ROOT", ROOT)):
             text = text.replace(f"${key}", str(path))
         (where / f"{deck}.sp").write_text(text)
 
