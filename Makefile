@@ -97,9 +97,11 @@ crossings:
 	signoff sim benches/crossings/crossings.toml follower --samples 0 --at vdd=1.14
 	signoff sim benches/crossings/crossings.toml loop fol_loop --samples 0 --at cload=2p,5p,20p
 
-# the quiescent-current model at slow and cold, the corner of its rows
+# the quiescent-current model at every corner, its rows at slow and cold (about 70 s a corner on 4 processes)
 model:
-	signoff sim signoff/eurus.toml model --corner ss_cold -j 4
+	@for corner in tt ss_cold ss_hot ff_cold; do \
+		signoff sim signoff/eurus.toml model --corner $$corner -j 4 || exit 1; \
+	done
 
 # datasheet plots from the sign-off benches, into doc/plots (about 20 min)
 plots:

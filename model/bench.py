@@ -110,9 +110,15 @@ def block_spreads(results):
     def pair(samples):
         return float(np.mean(samples)), float(np.std(samples, ddof=1))
 
+    def offset(block):
+        return pair(equations.offset_from_restoring(block, values(block, "restore_v") - nominal[block]["restore_v"]))
+
+    missing = [block for block in RESULTS if block not in nominal or len(seeds.get(block, ())) < 2]
+    if missing:
+        raise SimulationError(f"too few block results of {', '.join(missing)} for a spread")
     return {
-        "vos_n": pair(equations.offset_from_restoring("ea_n", values("ea_n", "restore_v"))),
-        "vos_p": pair(equations.offset_from_restoring("ea_p", values("ea_p", "restore_v"))),
+        "vos_n": offset("ea_n"),
+        "vos_p": offset("ea_p"),
         "vsni": pair(values("replica", "vsni_v") - nominal["replica"]["vsni_v"]),
         "iref": pair(values("bias", "iref_ua") / nominal["bias"]["iref_ua"] - 1.0),
         "mn": pair(values("output", "mn_ua") / nominal["output"]["mn_ua"] - 1.0),

@@ -11,12 +11,13 @@ import numpy as np
 import pytest
 
 from model import equations
-from model.bench import block_noise
-from model.simulation import (SimulationError, corner_header, log_errors, output_fingers, read_figures, read_raw)
+from model.bench import RESULTS, block_noise, block_spreads, check_fingers
+from model.simulation import (SimulationError, block_fingers, corner_header, device_fingers, log_errors,
+                              output_fingers, read_figures, read_raw)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-GAINS = ["mn_ua", "mp_ua", "k_n", "k_p", "iq_balance_ua", "s_n", "s_p", "g_out_s", "a_pre"]
+EA_P = RESULTS["ea_p"][0] + RESULTS["ea_p"][1]
 
 
 # error split of the main loop
@@ -28,11 +29,92 @@ def test_split_error_hand_computed():
 
 def test_balance_gives_mn_and_mp_one_current():
     k_n, k_p, vos_n, vos_p = 40.0, 60.0, 1e-3, 2e-3
-    x = equations.balance_shift(k_n, k_p, vos_n, vos_p)
+    x = equations.balance_shift(k_n, k_p, k_n * vos_n, k_p * vos_p)
     mn = 1 + k_n * vos_n - k_n * x
     mp = 1 + k_p * vos_p + k_p * x
     assert mn == pytest.approx(mp, rel=1e-12)
     assert mn - 1 == pytest.approx(equations.split_error(k_n, k_p, vos_n, vos_p), rel=1e-12)
+
+
+def test_equal_k_halves_the_sum_of_the_offsets():
+    # k (Vos_n + Vos_p) / 2, half of what one amplifier alone would give with both offsets
+    k = 58.0
+    assert equations.split_error(k, k, 1e-3, 3e-3) == pytest.approx(k * 4e-3 / 2, rel=1e-12)
+    assert equations.split_error(k, k, 2e-3, 0.0) == pytest.approx(equations.amplifier_error(3.0, k / 3.0, 2e-3) / 2)
+
+
+def test_doubling_one_sigma_moves_its_share_as_the_equation_gives():
+    # each share is k_n k_p sigma / (k_n + k_p) = 24 sigma with k 40 and 60
+    k_n, k_p, sigma_n, sigma_p = 40.0, 60.0, 1.5e-3, 2.0e-3
+    share_n, share_p = equations.amplifier_shares(k_n, k_p, sigma_n, sigma_p)
+    doubled_n, same_p = equations.amplifier_shares(k_n, k_p, 2 * sigma_n, sigma_p)
+    assert share_n == pytest.approx(24 * 1.5e-3, rel=1e-12)
+    assert doubled_n == pytest.approx(2 * share_n, rel=1e-12)
+    assert same_p == pytest.approx(share_p, rel=1e-12)
+
+    # the drawn spread moves from hypot(a, b) to hypot(2a, b)
+    quiet = {"vsni": (0.0, 0.0), "iref": (0.0, 0.0), "mn": (0.0, 0.0), "mp": (0.0, 0.0)}
+    before, _ = equations.draw_iq(150.0, k_n, k_p, -44.0, -44.0,
+                                  quiet | {"vos_n": (0.0, sigma_n), "vos_p": (0.0, sigma_p)}, 10_000, 3)
+    after, _ = equations.draw_iq(150.0, k_n, k_p, -44.0, -44.0,
+                                 quiet | {"vos_n": (0.0, 2 * sigma_n), "vos_p": (0.0, sigma_p)}, 10_000, 3)
+    expected = math.hypot(2 * share_n, share_p) / math.hypot(share_n, share_p)
+    assert equations.spread(after) / equations.spread(before) == pytest.approx(expected, rel=0.03)
+
+
+def test_swapped_sign_of_ea_p_is_caught():
+    # a stand-in pair of amplifiers whose ea_p raises Mp's current by k_p * 1 mV
+    k_n, k_p, offset_p = 40.0, 60.0, 1e-3
+
+    def mn(x):
+        return 150.0 * math.exp(-k_n * x)
+
+    def mp(x, offset=offset_p):
+        return 150.0 * math.exp(k_p * (x + offset))
+
+    # Iq where the loop balances the two devices, found by bisection
+    low, high = -0.01, 0.01
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if mn(middle) > mp(middle) else (low, middle)
+    balanced = mn(low)
+
+    # the block run sees the PA-PB that brings Mp back to its nominal current
+    restoring = -offset_p
+    assert mp(restoring) == pytest.approx(150.0)
+    vos_p = float(equations.offset_from_restoring("ea_p", restoring))
+    modelled = 150.0 * (1 + equations.split_error(k_n, k_p, 0.0, vos_p))
+    swapped = 150.0 * (1 + equations.split_error(k_n, k_p, 0.0, -vos_p))
+    assert balanced > 150.0
+    assert modelled == pytest.approx(balanced, rel=2e-3)
+    assert abs(swapped - balanced) > 0.02 * balanced
+
+
+def test_offset_signs_of_the_two_amplifiers():
+    assert float(equations.offset_from_restoring("ea_n", 1e-3)) == 1e-3
+    assert float(equations.offset_from_restoring("ea_p", 1e-3)) == -1e-3
+    with pytest.raises(ValueError):
+        equations.offset_from_restoring("ea_q", 1e-3)
+
+
+def test_device_errors_weighted_in_both_orders():
+    # Mn's error counts k_p / (k_n + k_p), Mp's k_n / (k_n + k_p)
+    assert equations.device_error(40.0, 60.0, 0.01, 0.0) == pytest.approx(0.006, rel=1e-12)
+    assert equations.device_error(40.0, 60.0, 0.0, 0.01) == pytest.approx(0.004, rel=1e-12)
+    assert equations.device_error(60.0, 40.0, 0.01, 0.0) == pytest.approx(0.004, rel=1e-12)
+
+
+def test_nominal_current_where_the_copies_balance():
+    k_n, k_p, iq_n, iq_p = 40.0, 60.0, 150.0, 165.0
+    iq0 = equations.nominal_current(iq_n, iq_p, k_n, k_p)
+    x = equations.nominal_balance(iq_n, iq_p, k_n, k_p)
+    assert iq_n * math.exp(-k_n * x) == pytest.approx(iq0, rel=1e-12)
+    assert iq_p * math.exp(k_p * x) == pytest.approx(iq0, rel=1e-12)
+    assert x < 0
+    assert equations.nominal_current(150.0, 165.0, 50.0, 50.0) == pytest.approx(math.sqrt(150.0 * 165.0))
+    assert equations.nominal_current(165.0, 150.0, 40.0, 60.0) == pytest.approx(165.0 ** 0.6 * 150.0 ** 0.4)
+    with pytest.raises(ValueError):
+        equations.nominal_current(0.0, 165.0, k_n, k_p)
 
 
 def test_amplifier_error_in_square_law():
@@ -48,15 +130,24 @@ def test_unsplit_spread_is_the_specification_bound():
 
 
 def test_equal_amplifiers_halve_their_spread_and_the_replica_adds_whole():
-    # sigma = k sigmaVos / sqrt2 for two equal amplifiers, and the replica's 5 % is not halved
+    # sigma = k sigmaVos / sqrt2 for two equal amplifiers, and a 5 % IREF error is not halved
     k, sigma = 60.0, 1e-3
-    alone = {"vos_n": (0.0, sigma), "vos_p": (0.0, sigma), "replica": (0.0, 0.0)}
-    iq, _ = equations.draw_iq(150.0, k, k, alone, 10_000, 7)
+    alone = {"vos_n": (0.0, sigma), "vos_p": (0.0, sigma), "vsni": (0.0, 0.0), "iref": (0.0, 0.0),
+             "mn": (0.0, 0.0), "mp": (0.0, 0.0)}
+    iq, _ = equations.draw_iq(150.0, k, k, -44.0, -44.0, alone, 10_000, 7)
     assert equations.spread(iq) == pytest.approx(k * sigma / math.sqrt(2), rel=0.03)
-    with_replica = alone | {"replica": (0.0, 0.05)}
-    iq, _ = equations.draw_iq(150.0, k, k, with_replica, 10_000, 7)
+    with_reference = alone | {"iref": (0.0, 0.05)}
+    iq, _ = equations.draw_iq(150.0, k, k, -44.0, -44.0, with_reference, 10_000, 7)
     assert equations.spread(iq) == pytest.approx(math.hypot(k * sigma / math.sqrt(2), 0.05), rel=0.03)
     assert np.mean(iq) == pytest.approx(150.0, rel=0.01)
+
+
+def test_replica_shift_moves_iq_whole_and_leaves_the_balance():
+    # 1 mV of VSNI at s = -44 /V on both sides is -4.4 % of Iq, with PA-PB unmoved
+    still = {name: (0.0, 0.0) for name in ("vos_n", "vos_p", "iref", "mn", "mp")}
+    iq, balance = equations.draw_iq(150.0, 40.0, 60.0, -44.0, -44.0, still | {"vsni": (1e-3, 0.0)}, 10, 1)
+    assert iq == pytest.approx(np.full(10, 150.0 * (1 - 0.044)))
+    assert balance == pytest.approx(np.zeros(10), abs=1e-15)
 
 
 def test_replica_error_follows_both_sinks():
@@ -134,31 +225,32 @@ def test_block_noise_sums_device_totals_by_block():
 
 # block results
 
-def test_read_figures_of_a_gains_log():
-    figures = read_figures((CASES / "model_gains.log").read_text(), GAINS, "gains")
-    assert figures["k_n"] == pytest.approx(-57.9843)
-    assert figures["iq_balance_ua"] == pytest.approx(157.958)
+def test_read_figures_of_a_block_log():
+    figures = read_figures((CASES / "model_ea_p.log").read_text(), EA_P, "ea_p/nominal")
+    assert figures["gain"] == pytest.approx(2.67975)
+    assert figures["restore_v"] == pytest.approx(-5.10438e-06)
+    assert figures["gp_v"] == pytest.approx(0.66328)
 
 
-def test_missing_block_result_fails():
-    with pytest.raises(SimulationError, match="k_p is missing"):
-        read_figures((CASES / "model_gains_missing.log").read_text(), GAINS, "gains")
+def test_missing_block_result_names_the_block():
+    with pytest.raises(SimulationError, match="ea_p/nominal: block result gain is missing"):
+        read_figures((CASES / "model_ea_p_missing.log").read_text(), EA_P, "ea_p/nominal")
 
 
-def test_garbled_block_result_fails():
-    with pytest.raises(SimulationError, match="k_p = 57.25o4 is not a number"):
-        read_figures((CASES / "model_gains_garbled.log").read_text(), GAINS, "gains")
+def test_garbled_block_result_names_the_block():
+    with pytest.raises(SimulationError, match="ea_p/nominal: block result gain = 2.67o75 is not a number"):
+        read_figures((CASES / "model_ea_p_garbled.log").read_text(), EA_P, "ea_p/nominal")
 
 
 def test_result_that_is_not_finite_fails():
     with pytest.raises(SimulationError, match="not finite"):
-        read_figures("k_n = nan\n", ["k_n"], "gains")
+        read_figures("mn_ua = nan\n", ["mn_ua"], "output/seed_0001")
 
 
 def test_ngspice_errors_are_found():
     log = "Doing analysis\nError: measure  balance_x  when(WHEN) : out of interval\nk_n = 1\n"
     assert log_errors(log) == ["Error: measure  balance_x  when(WHEN) : out of interval"]
-    assert log_errors((CASES / "model_gains.log").read_text()) == []
+    assert log_errors((CASES / "model_ea_p.log").read_text()) == []
 
 
 def test_garbled_raw_file_fails():
@@ -192,6 +284,59 @@ def test_output_fingers_extracted_and_schematic():
     assert schematic["mp"] == (38, pytest.approx(6.4e-6), pytest.approx(0.25e-6))
 
 
+def test_block_fingers_from_the_schematics(tmp_path):
+    assert block_fingers() == {"mn": 15, "mp": 38, "diode_n": 1, "diode_p": 2}
+    with pytest.raises(SimulationError, match="eurus_output: no schematic"):
+        block_fingers(tmp_path)
+    with pytest.raises(SimulationError, match="eurus_ea_n: no device XMda"):
+        device_fingers("XMdb drain_b drain_b VSS VSS sg13_lv_nmos w=3.2u l=0.25u ng=1\n", "XMda", "eurus_ea_n")
+
+
+def test_core_that_differs_from_the_block_schematics_fails():
+    schematic = {"mn": 15, "mp": 38, "diode_n": 1, "diode_p": 2}
+    check_fingers(schematic, output_fingers((CASES / "model_netlist_schematic.spice").read_text()))
+    with pytest.raises(SimulationError, match="mn has 2 fingers in the simulated core and 15"):
+        check_fingers(schematic, output_fingers((CASES / "model_netlist_extracted.spice").read_text()))
+
+
+# block spreads
+
+def block_results(restore_n, restore_p):
+    """Two mismatch seeds of every block around a nominal run."""
+    nominal = {"bias": {"vtp_v": 0.64, "iref_ua": 10.0}, "preamp": {"preamp_out_mv": 0.0, "pair_cm_v": 0.37},
+               "replica": {"vsni_v": 0.42, "iref_node_v": 0.57}, "ea_n": {"restore_v": 1e-5, "gn_v": 0.44},
+               "ea_p": {"restore_v": 1e-5, "gp_v": 0.66}, "output": {"mn_ua": 150.0, "mp_ua": 160.0}}
+    seeds = {"bias": [{"iref_ua": 10.1}, {"iref_ua": 9.7}],
+             "preamp": [{"preamp_out_mv": 2.0}, {"preamp_out_mv": -6.0}],
+             "replica": [{"vsni_v": 0.423}, {"vsni_v": 0.419}],
+             "ea_n": [{"restore_v": 1e-5 + value} for value in restore_n],
+             "ea_p": [{"restore_v": 1e-5 + value} for value in restore_p],
+             "output": [{"mn_ua": 153.0, "mp_ua": 160.0}, {"mn_ua": 150.0, "mp_ua": 156.0}]}
+    return {"nominal": nominal, "seeds": seeds}
+
+
+def test_block_spreads_against_the_nominal_runs():
+    spreads = block_spreads(block_results([1e-3, 3e-3], [1e-3, 3e-3]))
+    assert spreads["vos_n"] == (pytest.approx(2e-3), pytest.approx(math.sqrt(2) * 1e-3))
+    assert spreads["vos_p"] == (pytest.approx(-2e-3), pytest.approx(math.sqrt(2) * 1e-3))
+    assert spreads["vsni"] == (pytest.approx(1e-3), pytest.approx(math.sqrt(8) * 1e-3))
+    assert spreads["iref"][0] == pytest.approx(-0.01)
+    assert spreads["mn"][0] == pytest.approx(0.01)
+    assert spreads["mp"][0] == pytest.approx(-0.0125)
+    assert spreads["preamp"][0] == pytest.approx(-2e-3)
+
+
+def test_block_spreads_refuse_a_missing_block():
+    results = block_results([1e-3, 3e-3], [1e-3, 3e-3])
+    del results["seeds"]["replica"]
+    with pytest.raises(SimulationError, match="replica"):
+        block_spreads(results)
+    results = block_results([1e-3, 3e-3], [1e-3, 3e-3])
+    results["seeds"]["ea_p"] = results["seeds"]["ea_p"][:1]
+    with pytest.raises(SimulationError, match="ea_p"):
+        block_spreads(results)
+
+
 # the bench against a stand-in simulator
 
 FAKE_NGSPICE = """#!/bin/sh
@@ -203,7 +348,8 @@ esac
 """
 
 
-@pytest.mark.parametrize("mode, message", [("missing", "vtp_v is missing"), ("garbled", "is not a number"),
+@pytest.mark.parametrize("mode, message", [("missing", "bias/nominal: block result vtp_v is missing"),
+                                           ("garbled", "bias/nominal: block result vtp_v = 0.6o is not a number"),
                                            ("fails", "exited with 1")])
 def test_bench_exits_non_zero(tmp_path, mode, message):
     fake = tmp_path / "bin" / "ngspice"
@@ -213,7 +359,7 @@ def test_bench_exits_non_zero(tmp_path, mode, message):
     environment = os.environ | {
         "PATH": f"{fake.parent}{os.pathsep}{os.environ['PATH']}", "FAKE_MODE": mode,
         "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(CASES / "model_header.spice"),
-        "SIGNOFF_NETLIST": str(CASES / "model_netlist_extracted.spice"), "SIGNOFF_TEMP": "0",
+        "SIGNOFF_NETLIST": str(CASES / "model_netlist_schematic.spice"), "SIGNOFF_TEMP": "0",
         "SIGNOFF_CORNER": "ss_cold"}
     run = subprocess.run([sys.executable, "-m", "model"], cwd=ROOT, env=environment, capture_output=True, text=True,
                          timeout=120)
