@@ -24,10 +24,11 @@ RESULTS = {
     "bias": (["vtp_v", "iref_ua"], []),
     "preamp": (["preamp_out_mv", "pair_cm_v"], ["a_pre", "feedback_ohm"]),
     "replica": (["vsni_v", "iref_node_v"], []),
-    "ea_n": (["restore_v", "gn_v"], ["diode_ua", "sink_ua", "pair_ua", "gm_ratio", "gm_ratio_gds", "gmid_diode",
-                                     "gmid_pair", "sink_ratio", "gain", "sink_gain"]),
-    "ea_p": (["restore_v", "gp_v"], ["diode_ua", "fold_ua", "sink_ua", "pair_ua", "gm_ratio", "gm_ratio_gds",
+    "ea_n": (["restore_v", "gn_v"], ["diode_ua", "sink_ua", "pair_ua", "gm_pair_s", "gm_diode_s", "gm_ratio_gds",
                                      "gmid_diode", "gmid_pair", "sink_ratio", "gain", "sink_gain"]),
+    "ea_p": (["restore_v", "gp_v"], ["diode_ua", "fold_ua", "sink_ua", "pair_ua", "gm_pair_s", "gm_diode_s",
+                                     "gm_fold_s", "gm_pdiode_s", "gm_ratio_gds", "gmid_diode", "gmid_pair",
+                                     "sink_ratio", "gain", "sink_gain"]),
     "output": (["mn_ua", "mp_ua"], ["gmid_mn", "gmid_mp", "vov_mn_v", "vov_mp_v", "gmid_mn_step", "gmid_mp_step",
                                     "g_out_s"]),
 }
@@ -82,8 +83,7 @@ def simulate_on(pool, runner, kelvin):
     voltages = {"vtp_nominal": nominal["bias"]["vtp_v"], "iref_nominal": nominal["bias"]["iref_ua"] * 1e-6}
     preamp, replica = blocks.nominal("preamp", voltages), blocks.nominal("replica", voltages)
     nominal |= {"preamp": preamp.result(), "replica": replica.result()}
-    voltages |= {"pair_cm_nominal": nominal["preamp"]["pair_cm_v"], "vsni_nominal": nominal["replica"]["vsni_v"],
-                 "gn_nominal": 0.0, "gp_nominal": 0.0}
+    voltages |= {"pair_cm_nominal": nominal["preamp"]["pair_cm_v"], "vsni_nominal": nominal["replica"]["vsni_v"]}
     ea_n, ea_p = blocks.nominal("ea_n", voltages), blocks.nominal("ea_p", voltages)
     nominal |= {"ea_n": ea_n.result(), "ea_p": ea_p.result()}
     voltages |= {"gn_nominal": nominal["ea_n"]["gn_v"], "gp_nominal": nominal["ea_p"]["gp_v"]}
@@ -130,7 +130,8 @@ def block_spreads(results):
 def amplifier_gains(nominal):
     """A of each error amplifier from its gm ratio, k = A (gm/ID) of its output device, and the sink terms."""
     ea_n, ea_p, output = nominal["ea_n"], nominal["ea_p"], nominal["output"]
-    a_n, a_p = ea_n["gm_ratio"], ea_p["gm_ratio"]
+    a_n = equations.pair_gain(ea_n["gm_pair_s"], ea_n["gm_diode_s"])
+    a_p = equations.folded_gain(ea_p["gm_pair_s"], ea_p["gm_diode_s"], ea_p["gm_fold_s"], ea_p["gm_pdiode_s"])
     return {"a_n": a_n, "a_p": a_p,
             "k_n": equations.device_gain(a_n, output["gmid_mn"]),
             "k_p": equations.device_gain(a_p, output["gmid_mp"]),

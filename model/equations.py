@@ -8,9 +8,14 @@ from scipy import stats
 WINDOW_UA = (75.0, 260.0)
 
 
-def pair_gain(gm_pair, g_diode):
-    """A = gm_pair / (2 g_diode): PA-PB to the diode node of one error-amplifier half."""
-    return gm_pair / (2.0 * g_diode)
+def pair_gain(gm_pair, gm_diode):
+    """A_n = gm_pair / (2 gm_diode): PA-PB to GN through one half of ea_n."""
+    return gm_pair / (2.0 * gm_diode)
+
+
+def folded_gain(gm_pair, gm_diode, gm_fold, gm_pdiode):
+    """A_p = gm_pair / (2 gm_diode) gm_fold / gm_pdiode: PA-PB to Mp's source-gate voltage through ea_p's fold."""
+    return pair_gain(gm_pair, gm_diode) * gm_fold / gm_pdiode
 
 
 def device_gain(a, gm_id):

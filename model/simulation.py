@@ -73,23 +73,11 @@ def corner_header(text, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def nodesets(path):
-    """Nodeset cards from an operating point that a deck printed with print all."""
-    cards = []
-    for line in pathlib.Path(path).read_text().splitlines():
-        match = re.match(r"\s*([\w.#]+)\s*=\s*(\S+)", line)
-        if match and "#" not in match[1]:
-            cards.append(f".nodeset v({match[1]})={match[2]}")
-    if not cards:
-        raise SimulationError(f"{path}: no node voltages to start from")
-    return cards
-
-
-def inputs_text(parameters=None, control=None, cards=()):
-    """An include file of deck parameters, control-section parameters and nodesets."""
+def inputs_text(parameters=None, control=None):
+    """An include file of deck parameters and control-section parameters."""
     lines = [f".param {name}={value:.9g}" for name, value in (parameters or {}).items()]
     lines += [f".csparam {name}={value:.9g}" for name, value in (control or {}).items()]
-    return "\n".join([*lines, *cards]) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def output_fingers(netlist):

@@ -117,6 +117,13 @@ def test_nominal_current_where_the_copies_balance():
         equations.nominal_current(0.0, 165.0, k_n, k_p)
 
 
+def test_gm_ratios_of_the_two_amplifiers():
+    # 2 mS / (2 * 0.25 mS) = 4, then the fold's 0.2 mS into the PMOS diode's 0.25 mS
+    assert equations.pair_gain(2e-3, 0.25e-3) == pytest.approx(4.0, rel=1e-12)
+    assert equations.folded_gain(2e-3, 0.25e-3, 0.2e-3, 0.25e-3) == pytest.approx(3.2, rel=1e-12)
+    assert equations.folded_gain(2e-3, 0.25e-3, 0.25e-3, 0.2e-3) == pytest.approx(5.0, rel=1e-12)
+
+
 def test_amplifier_error_in_square_law():
     # gm/ID = 2/Vov, so A Vos (gm/ID) = 2 A Vos / Vov: 2 * 3 * 2.5 mV / 0.1 V
     assert equations.amplifier_error(3.0, 2 / 0.1, 2.5e-3) == pytest.approx(0.15, rel=1e-12)

@@ -46,19 +46,18 @@ if nominal > 0
   let diode_ua = @n.xean.xmda.nsg13_lv_nmos[ids] * 1e6
   let sink_ua = @n.xean.xmsa.nsg13_lv_nmos[ids] * 1e6
   let pair_ua = @n.xean.xmpa.nsg13_lv_pmos[ids] * 1e6
-  let gm_ratio = @n.xean.xmpa.nsg13_lv_pmos[gm] / (2 * @n.xean.xmda.nsg13_lv_nmos[gm])
   let gm_pair = @n.xean.xmpa.nsg13_lv_pmos[gm]
-  let g_gate = @n.xean.xmda.nsg13_lv_nmos[gm] + @n.xean.xmda.nsg13_lv_nmos[gds] + @n.xean.xmpa.nsg13_lv_pmos[gds] + @n.xean.xmsa.nsg13_lv_nmos[gds]
-  let gm_ratio_gds = gm_pair / (2 * g_gate)
-  let gmid_diode = @n.xean.xmda.nsg13_lv_nmos[gm] / @n.xean.xmda.nsg13_lv_nmos[ids]
-  let gmid_pair = @n.xean.xmpa.nsg13_lv_pmos[gm] / abs(@n.xean.xmpa.nsg13_lv_pmos[ids])
-  let gm_sink = @n.xean.xmsa.nsg13_lv_nmos[gm]
   let gm_diode = @n.xean.xmda.nsg13_lv_nmos[gm]
-  let sink_ratio = gm_sink / gm_diode
+  let g_gate = gm_diode + @n.xean.xmda.nsg13_lv_nmos[gds] + @n.xean.xmpa.nsg13_lv_pmos[gds] + @n.xean.xmsa.nsg13_lv_nmos[gds]
+  let gm_ratio_gds = gm_pair / (2 * g_gate)
+  let gmid_diode = gm_diode / @n.xean.xmda.nsg13_lv_nmos[ids]
+  let gmid_pair = gm_pair / abs(@n.xean.xmpa.nsg13_lv_pmos[ids])
+  let sink_ratio = @n.xean.xmsa.nsg13_lv_nmos[gm] / gm_diode
   echo diode_ua = $&diode_ua
   echo sink_ua = $&sink_ua
   echo pair_ua = $&pair_ua
-  echo gm_ratio = $&gm_ratio
+  echo gm_pair_s = $&gm_pair
+  echo gm_diode_s = $&gm_diode
   echo gm_ratio_gds = $&gm_ratio_gds
   echo gmid_diode = $&gmid_diode
   echo gmid_pair = $&gmid_pair

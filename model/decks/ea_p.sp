@@ -51,7 +51,6 @@ if nominal > 0
   let gm_diode = @n.xeap.xmdb.nsg13_lv_nmos[gm]
   let gm_fold = @n.xeap.xmfold.nsg13_lv_nmos[gm]
   let gm_pdiode = @n.xeap.xmdp.nsg13_lv_pmos[gm]
-  let gm_ratio = gm_pair / (2 * gm_diode) * gm_fold / gm_pdiode
   let g_drain = gm_diode + @n.xeap.xmdb.nsg13_lv_nmos[gds] + @n.xeap.xmpb.nsg13_lv_pmos[gds] + @n.xeap.xmsb.nsg13_lv_nmos[gds]
   let g_gate = gm_pdiode + @n.xeap.xmdp.nsg13_lv_pmos[gds]
   let gm_ratio_gds = gm_pair / (2 * g_drain) * gm_fold / g_gate
@@ -62,7 +61,10 @@ if nominal > 0
   echo fold_ua = $&fold_ua
   echo sink_ua = $&sink_ua
   echo pair_ua = $&pair_ua
-  echo gm_ratio = $&gm_ratio
+  echo gm_pair_s = $&gm_pair
+  echo gm_diode_s = $&gm_diode
+  echo gm_fold_s = $&gm_fold
+  echo gm_pdiode_s = $&gm_pdiode
   echo gm_ratio_gds = $&gm_ratio_gds
   echo gmid_diode = $&gmid_diode
   echo gmid_pair = $&gmid_pair
