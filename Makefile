@@ -97,11 +97,10 @@ crossings:
 	signoff sim benches/crossings/crossings.toml follower --samples 0 --at vdd=1.14
 	signoff sim benches/crossings/crossings.toml loop fol_loop --samples 0 --at cload=2p,5p,20p
 
-# the quiescent-current model at every corner, its rows at slow and cold (about 70 s a corner on 4 processes)
+# the quiescent-current model at every corner into build/model, its rows at slow and cold (about 70 s
+# a corner on 4 processes each)
 model:
-	@for corner in tt ss_cold ss_hot ff_cold; do \
-		signoff sim signoff/eurus.toml model --corner $$corner -j 4 || exit 1; \
-	done
+	signoff sim signoff/eurus.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/model
 
 # datasheet plots from the sign-off benches, into doc/plots (about 20 min)
 plots:

@@ -237,9 +237,12 @@ from case 13 on unless a row says otherwise.
        simulates the closed core, and Mn's and Mp's current errors are divided by k and multiplied by
        k again.
      - serious
-     - Not fixed here. The model built from block runs alone belongs to later work, and until then
-       its rows compare the closed core with itself.
-     - Not run.
+     - The model takes every input from a run of one block alone (bias, preamplifier, replica, ea_n,
+       ea_p, output), 200 seeds each, with sizes read from the schematics, and composes Iq by the
+       loop equation with k = A (gm/ID) at every corner.
+     - ``model`` at ss_cold: 155.3 uA and 14.6 % against the transistors' 159.4 uA and 12.7 %, goals
+       2.5 % and 12.2 % (limit 20 %). ``replica_sink_width`` moves model_mean to 313.9 uA. Known-answer
+       tests in ``tests/test_model.py``. Run.
    * - 29
      - A change of FOL cleared READY and switched MODE on the same clock edge, so READY led OUT by only
        2.0 ns, and a controller that synchronises READY samples OUT in transition.
@@ -341,8 +344,11 @@ from case 13 on unless a row says otherwise.
      - The model's offsets had ea_p's sign reversed and left out ea_n's diode and the Mn, Mp and IREF
        mismatch.
      - minor
-     - Not fixed here. It belongs to the model built from block runs, later work.
-     - Not run.
+     - Each offset is the PA-PB that restores the nominal GN or GP, so the diode is in it, and counts
+       positive where it raises its own device's current (ea_p's sign flipped). The IREF copy, Mn and
+       Mp have their own terms.
+     - ``model`` at ss_cold: sigma Vos 1.50 and 1.95 mV, IREF 1.0 %, Mn 2.6 %, Mp 0.6 %. A test in
+       ``tests/test_model.py`` catches a swapped sign of ea_p's offset. Run.
    * - 43
      - A centroid bound of 1 um cannot hold for pairs of single units.
      - minor

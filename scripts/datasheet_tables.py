@@ -122,12 +122,49 @@ def model_lines(rows, values, log):
     return lines
 
 
+# model figures per corner, as printed by the model bench, with their table headings and scale
+CORNER_FIGURES = [("iq_mean_ua", "Iq mean (uA)", 1.0), ("iq_spread", "sigma/mean", 1.0),
+                  ("a_n", "A_n, gm ratio", 1.0), ("a_n_measured", "A_n, measured", 1.0),
+                  ("a_p", "A_p, gm ratio", 1.0), ("a_p_measured", "A_p, measured", 1.0),
+                  ("gmid_mn", "Mn gm/ID (1/V)", 1.0), ("gmid_mp", "Mp gm/ID (1/V)", 1.0),
+                  ("vos_n_sigma_mv", "sigma Vos_n (mV)", 1.0), ("vos_p_sigma_mv", "sigma Vos_p (mV)", 1.0),
+                  ("iq_spread_amplifiers", "amplifiers' share", 1.0), ("iq_spread_replica", "replica's share", 1.0)]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def corner_lines(folder, extracted):
+    """The model at every corner with its inputs, and the transistor Monte Carlo where it was run."""
+    columns = ["Corner"] + [heading for _, heading, _ in CORNER_FIGURES]
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    for corner in CORNERS:
+        figures = figures_of(folder / "spec/model" / corner / "command.log")
+        missing = [name for name, _, _ in CORNER_FIGURES if name not in figures]
+        if missing:
+            raise TableError(f"model at {corner}: no {', '.join(missing)}")
+        lines.append(f"| {corner} | " + " | ".join(number(figures[name] * scale) for name, _, scale in CORNER_FIGURES)
+                     + " |")
+
+    # set the transistor Monte Carlo beside the model at its corner
+    transistors = {}
+    for name in ("iq_mc_mean", "iq_mc_spread"):
+        found = extracted.get(name)
+        if not found or len(found) != 1:
+            raise TableError(f"row {name}: not one value in the extracted run")
+        transistors[name] = found[0]
+    where = transistors["iq_mc_mean"][0]
+    lines.append(f"| transistors, {where} | {number(transistors['iq_mc_mean'][1])} | "
+                 f"{number(transistors['iq_mc_spread'][1])} |" + " |" * (len(CORNER_FIGURES) - 2))
+    return lines
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extracted", type=pathlib.Path, default=ROOT / "build/signoff/eurus",
                         help="folder of signoff run signoff/eurus.toml")
     parser.add_argument("--schematic", type=pathlib.Path, default=ROOT / "build/characterize/schematic",
                         help="folder of the same benches run with --schematic")
+    parser.add_argument("--model", type=pathlib.Path, default=ROOT / "build/model",
+                        help="folder of make model, the model at every corner")
     parser.add_argument("--datasheet", type=pathlib.Path, default=ROOT / "doc/datasheet.md")
     options = parser.parse_args(arguments)
 
@@ -145,6 +182,9 @@ def main(arguments=None):
 
         lines = [BEGIN, "", "### Model", ""]
         lines += model_lines(rows, extracted, options.extracted / "spec/model/ss_cold/command.log")
+        print("reading the model at every corner", file=sys.stderr)
+        lines += ["", "The model at every corner (`make model`), with the transistor Monte Carlo of the extracted run:", ""]
+        lines += corner_lines(options.model, extracted)
         lines += ["", "### Schematic", ""]
         lines += table(rows, schematic, [name for name in transistor_rows if name in schematic])
         lines += ["", "### Extracted core", ""]

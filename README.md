@@ -225,10 +225,10 @@ OPEN means that everything that failed is on the pending list.
 | `make typical` | runs the driver's main benches at the typical corner and prints their figures |
 | `make test` | builds the sizing tables, the core's layout and the sequencer through the flow, runs the project's tests, measures the layout rules, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make seq` | runs the sequencer through the kit's OpenROAD flow (`flow/run.sh`): timing at the slow and fast corners, the router's violations, the gate-level testbench and reset test, and the gate netlist for ngspice in `build/seq/eurus_seq.spice` |
-| `make model` | runs the quiescent-current model at ss_cold and prints its figures |
+| `make model` | runs the quiescent-current model from its block decks at the four corners into `build/model` and prints its figures |
 | `make plots` | runs the benches behind the datasheet's curves and writes them to `doc/plots/` (about 20 minutes) |
 | `make characterize` | runs every transistor bench on the all-schematic netlist, for the datasheet's schematic table |
-| `make datasheet` | writes the datasheet's tables from the last `signoff run` and `make characterize` |
+| `make datasheet` | writes the datasheet's tables from the last `signoff run`, `make characterize` and `make model` |
 | `make cosim` | compiles the sequencer's routed gate netlist with the kit's Verilog models into the Icarus image that wake and mode_change run through d_cosim (`build/cosim/eurus_seq.vvp`) |
 | `make seq-power` | simulates the sequencer's gate netlist alone (at tt unless `--process`, `--vdd` and `--temp` are given to `tests/seq/gate_power.py`): enable delays, READY timing and its power-down current |
 | `make layout` | draws the core into `build/layout/eurus_core.gds` |
