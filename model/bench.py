@@ -74,7 +74,6 @@ def simulate(runner, kelvin):
 
 def simulate_on(pool, runner, kelvin):
     blocks = Blocks(runner, pool)
-    loop = pool.submit(runner.run, "loop", "loop", [])
     rppd = pool.submit(runner.run, "rppd_noise", "rppd_noise", RPPD, inputs_text(control={"kelvin": kelvin}))
 
     # pass each block's nominal output to the blocks that it feeds
@@ -88,6 +87,9 @@ def simulate_on(pool, runner, kelvin):
     nominal |= {"ea_n": ea_n.result(), "ea_p": ea_p.result()}
     voltages |= {"gn_nominal": nominal["ea_n"]["gn_v"], "gp_nominal": nominal["ea_p"]["gp_v"]}
     nominal["output"] = blocks.nominal("output", voltages).result()
+
+    # open the main loop of the error amplifiers and the output pair at the replica block's VSNI
+    loop = pool.submit(runner.run, "loop", "loop", [], inputs_text(voltages))
 
     # run every block's mismatch seeds on the nominal voltages of its neighbours
     progress(f"block Monte Carlo: {SEEDS} seeds of each of {len(RESULTS)} blocks on {WORKERS} processes")

@@ -1,6 +1,19 @@
 eurus model main loop opened at FB
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $MODEL_INPUTS
+
+* error amplifiers and output pair from the schematics, with the sinks at the replica block's VSNI
+* The replica loop is left out, so that no closed core enters the model. It does not see OUT, and
+* the extraction adds only capacitance.
+.include $ROOT/spice/eurus_ea_n.spice
+.include $ROOT/spice/eurus_ea_p.spice
+.include $ROOT/spice/eurus_output.spice
+.subckt main_stage PA PB OUT VTP VSNI EN ENB VDD VSS VDDO VSSO
+xean PA PB GN EAN_COMMON VTP VSNI VDD VSS eurus_ea_n
+xeap PA PB GP EAP_COMMON VTP VSNI VDD VSS eurus_ea_p
+xout GN GP OUT OUT PA PB EN ENB VDD VDDO VSSO VSS eurus_output
+.ends main_stage
 
 * supplies
 vdd VDD 0 {vdd}
@@ -29,17 +42,22 @@ rmode MODESRC MODE 50
 vmodeb MODEBSRC 0 {vdd}
 rmodeb MODEBSRC MODEB 50
 
-* driver blocks, wired as in eurus_analog with FB apart from OUT
+* bias and preamplifier, wired as in eurus_analog with FB apart from OUT
 xbias IBIAS VTP IREF EN ENB VDD 0 eurus_bias
 xpre IN FB REF PA PB VTP MODE MODEB VDD 0 eurus_preamp
-xcore PA PB OUT OUT REF IREF VTP VSN VSN EN ENB VDD 0 VDDO VSSO eurus_core
+
+* error amplifiers and output pair, the sinks held at the replica block's VSNI
+xcore PA PB OUT VTP VSNI EN ENB VDD 0 VDDO VSSO main_stage
+vsni VSNI 0 {vsni_nominal}
+
+* IREF into a drain held at VCM, as the replica holds it
+viref IREF 0 {vdd/2}
 
 * wire load estimates, as in eurus_analog
 cw_pa PA 0 20f
 cw_pb PB 0 20f
 cw_vtp VTP 0 30f
 cw_iref IREF 0 10f
-cw_vsn VSN 0 20f
 cw_out OUT 0 30f
 
 * input at the reference through 50 Ohm
