@@ -150,6 +150,11 @@ specification's unsplit bound, 2 sqrt2 A sigmaVos / Vov with the larger A and of
 transistor Monte Carlo (`idle`, 100 samples, ss_cold, extracted core) gives 12.7 % around 159.4 uA, so
 the model's mean of 155.3 uA lies 2.5 % low and its sigma 12.2 % high.
 
+The model's output impedance at DC comes from the block gains. Its impedance at 1 MHz and its output
+noise come from one AC run of the bias cell, the preamplifier, both error amplifiers and the output
+pair, with the main loop opened at FB and VSNI held at the replica block's value. The replica's own
+noise is therefore left out of the noise estimate.
+
 ## Characterization
 
 Each table below comes from one run on the commit that added it. The model rows are the `model` bench
