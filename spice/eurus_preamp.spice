@@ -41,9 +41,7 @@ XRlb PB VSS VSS rppd w=1u l=330u b=0 $ twin of XRla
 XMswitch switch_drain switch_gate src well sg13_lv_pmos w=64u l=0.5u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u $ as wide as the pair, so the tail splits evenly at IN = VCM
 XMswitch_vcm_n switch_gate FOL VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate current only
 XMswitch_vcm_p switch_gate FOLB VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same width as the NMOS
-* Hold the switch off with its gate on the common source rather than on VDD, because the gate overlap
-* of 64 um would otherwise carry supply ripple into the common source.
-XMswitch_off switch_gate FOL src well sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the switch off in inverting mode, at Vgs = 0
+XMswitch_off switch_gate FOL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the switch off in inverting mode
 
 * NMOS tail and fold mirrors, cascoded
 * Cascode the copies, because the kit's NMOS at L = 2 um gains about 50 % per volt of Vds and the tail's
@@ -61,15 +59,12 @@ XMncas cascode_gate steer VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p 
 XMna fold_a X common VSS sg13_lv_nmos w=24u l=0.5u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ gm/ID 30 at ss_cold, 0.17 uA/um at the top of the range, WL 12 um2 for offset
 XMnb fold_b PLUS common VSS sg13_lv_nmos w=24u l=0.5u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u $ twin of XMna
 
-* NMOS pair held at VCM in inverting mode
+* NMOS pair held in depletion in inverting mode
 * With the tail off, floating sources and drains let the channels invert, and about 115 fF of gate
 * capacitance joins X to PLUS, whose only path to VCM is the 38 kOhm gate select. Sources and drains
-* are held at VCM instead, with the fold sources off, so that the channels stay off and the gate
-* overlap ends on a quiet node. A hold at VDD would couple supply ripple into X and PLUS.
-XMcommon_hold common FOLB VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries no current, the tail is off
-XMfold_a_hold fold_a FOLB VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries leakage only
-XMfold_b_hold fold_b FOLB VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twin of XMfold_a_hold
-XMfold_off fold_gate FOL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the fold sources off
+* are held at VDD instead, the drains through the fold sources switched fully on.
+XMcommon_hold common FOL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries no current, the tail is off
+XMfold_hold fold_gate FOLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries no current, the cascodes are off
 
 * fold reference and cascode gate
 XMfold_ref fold_top fold_gate VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ half of a fold source

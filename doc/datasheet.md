@@ -302,8 +302,8 @@ highest corner), with the model's DC and 1 MHz figures at ss_cold marked. No row
 The rejection of VDD ripple, VDDO ripple and both together (`psrr`, every corner, curves at tt and at
 the lowest corner). Each supply alone is rejected by only about 20 dB at 1 MHz, because Mp's source is
 on VDDO while its gate is set from VDD, and the two cancel when the chip ties VDDO to VDD. With both
-together the rejection at 1 MHz is 49 to 56 dB, below the 60 dB design target (design notes, "Supply
-rejection below 60 dB at 1 MHz"). No row holds it.
+together the rejection at 1 MHz is 47.5 to 52.3 dB, below the 60 dB design target (design notes,
+"Supply rejection below 60 dB at 1 MHz"). No row holds it.
 
 ![Wake-up](plots/wake_up.png)
 
@@ -343,7 +343,7 @@ ratio of Mn and Mp to their diodes and replica copy is a count of identical fing
   0.6 uA of that the clock gate's clock input. Three cuts of the sequencer's cells did not bring it
   below the row (design notes, "Power-down current at ff, 1.32 V, 85 C"). Stop CLK in power-down
   where this matters.
-- The supply rejection at 1 MHz with VDD and VDDO together is 49.3 dB at ss_cold, against a design
+- The supply rejection at 1 MHz with VDD and VDDO together is 47.5 dB at ss_cold, against a design
   target of 60 dB (`psrr`, extracted core).
 - The core measures 226 by 170 um, over the 150 by 150 um budget of the plan.
 - The replica chain gives most of the quiescent current's spread over mismatch (see the derivation

@@ -399,17 +399,21 @@ GP is set from VDD, so each supply alone moves OUT by about gm_p Zout. The two e
 move together. That figure fell from 61.3 dB at tt, 1 MHz, on the schematic before the modes to
 49.2 dB. Run commit by commit, the compensation rework of the phase-margin repair took 7.2 dB (54.1 dB),
 the drawn core and the power-down switch 0.7 dB, the 30 fF wire-load estimate on VTP 0.7 dB, and the
-follower mode 3.5 dB. Follower mode opened two paths in inverting mode: the idle NMOS pair's sources and
-drains were held at VDD, so its gate overlap coupled the ripple into X and the non-inverting input, and
-the input switch's 64 um gate was held at VDD, which coupled it into the PMOS pair's common source. The
-idle pair's common node and fold nodes are now held at VCM by small NMOS switches with the fold sources
-off, and the switch is held off with its gate on the common source. With both supplies the figure rose
-from 49.3 to 53.7 dB at tt, 47.5 to 49.3 dB at ss_cold and 48.8 to 55.5 dB at ff_cold, and fell from
-52.3 to 51.0 dB at ss_hot, where the removed paths had partly cancelled others. The row benches moved by
-noise only, and the mode change got faster (0.55 to 0.35 us at tt), because the idle fold nodes no
-longer start from VDD. Tying the preamplifier's tail to a quiet supply, as a check only, gave 56.1 dB at
-ss_cold, so the tail is the largest path left. The 60 dB target is not met and stays on
-`signoff/pending`.
+follower mode 3.5 dB. On the extracted core it reads 49.3 dB at tt, 47.5 dB at ss_cold, 52.3 dB at
+ss_hot and 48.8 dB at ff_cold.
+
+Follower mode opened two paths in inverting mode. The idle NMOS pair's sources and drains are held at
+VDD, so its gate overlap couples the ripple into X and the non-inverting input, and the input switch's
+64 um gate is held at VDD, which couples it into the PMOS pair's common source. Holding the idle pair's
+common node and fold nodes at VCM through small NMOS switches, with the fold sources off, and holding
+the switch off with its gate on the common source, raised the figure to 53.7 dB at tt, 49.3 dB at
+ss_cold and 55.5 dB at ff_cold (51.0 dB at ss_hot). With that preamplifier the start-up bench stopped
+with "timestep too small" during the supply ramp at tt, ss_hot and ff_cold, and pd_current and pd_sweep
+found no operating point at ss_cold, in the clean-clone CI run of commit 21ceda5. The switch-gate change
+alone ran pd_current, pd_sweep and start-up at tt, ss_cold and ss_hot, but start-up still stopped at
+ff_cold, and it lowered the figure at ss_cold to 46.4 dB. Neither change is kept, so the preamplifier is
+as before. Tying the preamplifier's tail to a quiet supply, as a check only, gave 56.1 dB at ss_cold, so
+the tail is the largest path. The 60 dB target is not met and stays on `signoff/pending`.
 
 ## Model that compared the core with itself
 
