@@ -222,7 +222,9 @@ from case 13 on unless a row says otherwise.
      - serious
      - Every PCell run of ``layout/eurus_core.py`` gets its own TMPDIR inside its build's temporary
        folder.
-     - ``.ci/run`` on a clean clone with an empty HOME: CI_RUNS. Run.
+     - ``.ci/run`` on a clean clone with an empty HOME and a read-only shared folder: exit 0 in
+       738 s (5484efb), 668 s (54391d4) and 670 s (eac095e), SIGNOFF PASS for eurus and eurus_core,
+       every fault caught. Run.
    * - 27
      - CI took 31.9 min on 8 cores. wake, mode_change and pd_current, with the sequencer's gates on
        the kit's transistors at 20 MHz, took 540 to 784 s each at each corner.

@@ -85,11 +85,12 @@ IBIAS through a 10 uA sink with a 50 mV knee.
 ## Results
 
 Every row of the specification and the project's own rows, from the `signoff run` of every
-configuration inside `.ci/run` on a clean clone of commit 5484efb (four corners, SIGNOFF PASS for
+configuration inside `.ci/run` on a clean clone of commit eac095e (four corners, SIGNOFF PASS for
 `signoff/eurus.toml` and `signoff/eurus_core.toml`). Every bench
 simulates the extracted core (capacitance only) with the bias cell, the preamplifier and the enable
 inverters as schematics; the sign-off tool prints such a row as met on the schematic, because not
-every block is drawn. The model rows come from the `model` bench at ss_cold. CI repeats the run on
+every block is drawn. The model rows come from the `model` bench at ss_cold, which composes Iq from
+Monte Carlo runs of each block alone. CI repeats the run on
 every landing. The worst value over the corners is given, and the margin is its distance from the
 limit. `doc/datasheet.md` gives min, typical and max for each row, and the same rows on the
 all-schematic netlist.
@@ -109,12 +110,12 @@ all-schematic netlist.
 | startup, from the supplies rising, RST_N released at 0.2 us, CLK at 1 MHz and stopped | at most 2 us | 0.75 us | ss_cold | 1.25 us | extracted core with the sequencer's gates | met |
 | offset (50 samples, 3 sigma) | within 15 mV | 4.35 mV | tt, 1.14 V | 10.65 mV | extracted core | met |
 | supply | at most 600 uA | 501.2 uA | tt | 98.8 uA | extracted core | met |
-| model_mean | 75 to 260 uA | 157.3 uA | ss_cold | 82.3 uA | model | met |
-| model_spread | at most 0.25 | 0.141 | ss_cold | 0.109 | model | met |
-| model_mean_err_pct (goal) | at most 20 % | 1.3 % | ss_cold | 18.7 % | model against extracted core | met |
-| model_sigma_err_pct (goal) | at most 20 % | 9.8 % | ss_cold | 10.2 % | model against extracted core | met |
+| model_mean | 75 to 260 uA | 155.3 uA | ss_cold | 80.3 uA | model | met |
+| model_spread | at most 0.25 | 0.146 | ss_cold | 0.104 | model | met |
+| model_mean_err_pct (goal) | at most 20 % | 2.5 % | ss_cold | 17.5 % | model against extracted core | met |
+| model_sigma_err_pct (goal) | at most 20 % | 12.3 % | ss_cold | 7.7 % | model against extracted core | met |
 | hd3 (stretch) | at most -50 dBc | -37.7 dBc | tt | missed by 12.3 dB | extracted core | missed, printed |
-| model_yield (stretch) | at least 0.99 | 0.9998 | ss_cold | 0.0098 | model | met |
+| model_yield (stretch) | at least 0.99 | 0.9999 | ss_cold | 0.0099 | model | met |
 
 The project's own rows come from the same run, at every corner unless the row names one. The follower
 row at fast, 1.14 V and 85 C is a crossing that once failed (`doc/crossings.md`), kept in its own
@@ -156,9 +157,11 @@ every run several times slower. The benches with the sequencer's gates on transi
 rshunt=1e12 abstol=1e-10` and an internal step of at most 0.5 ns (0.25 ns in pd_current), without
 which some corners stopped with "timestep too small" (`doc/design_notes.md`).
 
-`signoff/pending` lists every figure not yet met: the two stretch rows above and the power-down row at
+`signoff/pending` lists every figure not yet met: the two stretch rows above, the power-down row at
 the crossing fast, 1.32 V, 85 C (`signoff/eurus_crossing.toml`), which misses at 1.81 uA after three
-recorded attempts. CI prints it.
+recorded attempts, and the supply rejection's design target of 60 dB at 1 MHz, which the `psrr` bench
+shows at 47.5 dB (ss_cold). CI prints it. The output impedance (`zout`) and the supply rejection
+(`psrr`) are curves of the datasheet, held to no row.
 
 ### CI time
 
@@ -169,16 +172,19 @@ beside it, on this machine's 8 cores. This is a measured figure, not a limit tha
 |---|---|---|---|
 | first | 5484efb | 738 s (12.3 min) | exit 0 |
 | second | 54391d4 | 668 s (11.1 min) | exit 0 |
+| third, with the model from block runs | eac095e | 670 s (11.2 min) | exit 0 |
 
-The five longest simulations of each run, from the times of each run folder's files.
+The longest simulations of each run, from the times of each run folder's files. The five longest of
+the first two runs are the pd_current runs, and in the third run the model bench is the fifth.
 
-| Simulation | First run | Second run |
-|---|---|---|
-| pd_current at ss_cold | 146 s | 137 s |
-| pd_current at ff_cold | 135 s | 112 s |
-| pd_current at ff, 1.32 V, 85 C (`signoff/eurus_crossing.toml`) | 112 s | 80 s |
-| pd_current at tt | 111 s | 99 s |
-| pd_current at ss_hot | 110 s | 104 s |
+| Simulation | First run | Second run | Third run |
+|---|---|---|---|
+| pd_current at ss_cold | 146 s | 137 s | 136 s |
+| pd_current at ff_cold | 135 s | 112 s | 106 s |
+| pd_current at ff, 1.32 V, 85 C (`signoff/eurus_crossing.toml`) | 112 s | 80 s | 89 s |
+| pd_current at tt | 111 s | 99 s | 106 s |
+| pd_current at ss_hot | 110 s | 104 s | 110 s |
+| model at ss_cold (its block runs on four processes) | 86 s | 84 s | 105 s |
 
 ## The drawn core
 

@@ -160,7 +160,7 @@ noise is therefore left out of the noise estimate.
 Each table below comes from one run on the commit that added it. The model rows are the `model` bench
 at ss_cold in the extracted run, and the table of the model at every corner is `make model`. The
 extracted table is `signoff run signoff/eurus.toml` inside `.ci/run` on a clean clone of commit
-FINALCI, in which every bench simulates the drawn core extracted (capacitance only) with the bias cell, the preamplifier and the enable inverters
+eac095e, in which every bench simulates the drawn core extracted (capacitance only) with the bias cell, the preamplifier and the enable inverters
 as schematics (the sign-off tool labels such a row "met on the schematic"). The schematic table is
 `make characterize`, the same benches with every block a schematic with estimated wire loads. Min and
 max are taken over the four corners (tt, ss_cold, ss_hot, ff_cold) and any swept load or supply of the
@@ -178,16 +178,16 @@ reports, not the core. The schematic run leaves out the mismatch rows and the be
 
 | Row | Limit | Min | Typical | Max | Unit | Margin | Run |
 |---|---|---|---|---|---|---|---|
-| model_mean | at least 75, at most 260 | 157.3 |  | 157.3 | uA | 82.29 | `model` |
-| model_spread | at most 0.25 | 0.1411 |  | 0.1411 |  | 0.1089 | `model` |
-| model_yield (stretch) | at least 0.99 | 0.9998 |  | 0.9998 |  | 0.0098 | `model` |
+| model_mean | at least 75, at most 260 | 155.3 |  | 155.3 | uA | 80.35 | `model` |
+| model_spread | at most 0.25 | 0.1462 |  | 0.1462 |  | 0.1038 | `model` |
+| model_yield (stretch) | at least 0.99 | 0.9999 |  | 0.9999 |  | 0.0099 | `model` |
 
 | Figure | Value | Unit | Run |
 |---|---|---|---|
-| output offset sigma | 1.486 | mV | `model` at ss_cold |
-| closed-loop output impedance at DC | 10.98 | Ohm | `model` at ss_cold |
-| closed-loop output impedance at 1 MHz | 22.34 | Ohm | `model` at ss_cold |
-| output noise, an estimate summed from .noise contributions | 315.7 | uV rms | `model` at ss_cold |
+| output offset sigma | 1.572 | mV | `model` at ss_cold |
+| closed-loop output impedance at DC | 8.607 | Ohm | `model` at ss_cold |
+| closed-loop output impedance at 1 MHz | 22.25 | Ohm | `model` at ss_cold |
+| output noise, an estimate summed from .noise contributions | 298.8 | uV rms | `model` at ss_cold |
 
 The model at every corner (`make model`), with the transistor Monte Carlo of the extracted run:
 
@@ -196,7 +196,7 @@ The model at every corner (`make model`), with the transistor Monte Carlo of the
 | tt | 151.4 | 0.1386 | 4.129 | 3.244 | 3.82 | 2.789 | 17.39 | 20.23 | 1.432 | 1.871 | 0.08769 | 0.1044 |
 | ss_cold | 155.3 | 0.1462 | 3.863 | 3.119 | 3.546 | 2.68 | 18.63 | 21.38 | 1.504 | 1.952 | 0.09099 | 0.1112 |
 | ss_hot | 152.6 | 0.1195 | 3.887 | 3.081 | 3.596 | 2.633 | 15.28 | 17.67 | 1.478 | 1.951 | 0.07513 | 0.09057 |
-| ff_cold | 149.1 | 0.1532 | 4.463 | 3.437 | 4.167 | 2.992 | 18.72 | 21.89 | 1.379 | 1.784 | 0.09832 | 0.1141 |
+| ff_cold | 149.1 | 0.1532 | 4.463 | 3.437 | 4.167 | 2.992 | 18.72 | 21.89 | 1.379 | 1.784 | 0.09831 | 0.1141 |
 | transistors, ss_cold, mean of 100 samples | 159.4 | 0.1268 | | | | | | | | | | |
 
 ### Schematic
