@@ -429,3 +429,12 @@ gm_pair / (2 gm_diode) lies about 24 % above the gain measured from PA-PB to the
 3.12 for ea_n at ss_cold), because the pair's and the sink's output conductance load the diode node.
 The model keeps the gm ratio of the plan, because with it the goals at ss_cold are 2.5 % and 12.2 %
 (`make model`, limit 20 %), and prints the gds-corrected ratio and the measured gain beside it.
+
+## Running window of pd_current started in the wrong state
+
+The first running window of `pd_current` held the flip-flops with `.nodeset`, and the operating point
+still came up with READY low and the count running, so the window measured a waking sequencer. `.ic`
+on each flip-flop's slave latch holds them, and the bench now fails when READY, EN or MODE is not where
+the window needs it. A check vector first made inside the first transient's plot was not seen after
+`reset`, and ngspice only warned and exited 0. The bench creates its check vectors before the first
+run, and its test fails on any control error.
