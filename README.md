@@ -159,9 +159,10 @@ which some corners stopped with "timestep too small" (`doc/design_notes.md`).
 
 `signoff/pending` lists every figure not yet met: the two stretch rows above, the power-down row at
 the crossing fast, 1.32 V, 85 C (`signoff/eurus_crossing.toml`), which misses at 1.81 uA after three
-recorded attempts, and the supply rejection's design target of 60 dB at 1 MHz, which the `psrr` bench
-shows at 47.5 dB (ss_cold). CI prints it. The output impedance (`zout`) and the supply rejection
-(`psrr`) are curves of the datasheet, held to no row.
+recorded attempts, the same row at fast, 1.14 V, 85 C, which misses with CLK running and stopped, and
+the supply rejection's design target of 60 dB at 1 MHz, which the `psrr` bench shows at 47.5 dB
+(ss_cold). CI prints it. The output impedance (`zout`) and the supply rejection (`psrr`) are curves of
+the datasheet, held to no row.
 
 ### CI time
 

@@ -5,8 +5,8 @@ pull them apart, at the combinations that the specification's ranges allow and t
 not reach. They run outside CI, once before the corners are closed, with `make crossings`
 (`benches/crossings/crossings.toml`). Every figure here is from the schematic netlists (the crossing
 configuration has no layout key, so the core is simulated as its schematic too), without mismatch,
-from the run on the commit that last changed this page. The benches of every block changed since the
-first cut, and those of power-down and the follower, were run again for it.
+from the run on commit 80206ce. The benches of every block changed since the first cut, and those of
+power-down and the follower, were run again for it.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -31,17 +31,17 @@ first cut, and those of power-down and the follower, were run again for it.
 | idle: supply current (uA) | 499 | 505 | 501 | 505 | 498 |
 | function: error (% of amplitude) | 3.60 | 2.85 | 2.11 | 2.68 | 2.43 |
 | swing: gain error at 1.14 V (%) | 3.76 | 2.30 | 1.93 | 1.99 | 1.88 |
-| pd_current: power-down current (uA) | 0.413 | 0.005 | 0.028 | 0.011 | 0.008 |
+| pd_current: power-down current, analog part alone, VDD + VDDO + IBIAS (uA) | 0.413 | 0.005 | 0.028 | 0.011 | 0.008 |
 | wake: wake-up (us) | 0.38 | 0.35 | 0.48 | 0.44 | 0.39 |
 | follower: gain error at 1.14 V (%) | 4.61 | 3.08 | 2.67 | 2.93 | 2.75 |
 | loop: margin, 2 / 5 / 20 pF (deg) | 83.4 / 77.9 / 70.6 | 77.8 / 75.2 / 68.8 | 74.7 / 69.6 / 67.3 | 79.2 / 73.8 / 69.2 | 76.8 / 72.2 / 68.8 |
 | fol_loop: margin, 2 / 5 / 20 pF (deg) | 80.2 / 78.7 / 70.3 | 77.0 / 75.3 / 67.5 | 75.8 / 70.7 / 67.5 | 78.8 / 74.6 / 68.5 | 77.9 / 73.1 / 68.4 |
 
-Every block works at every crossing, and no figure misses its row's limit. The follower first missed
-its 6 % at ff_hot_low (6.47 %), where its input pair ran near triode at the low end of the range. The
-pair's n-well is now lifted to VDD in follower mode, which gives 4.61 % (see the design notes). That
-case is kept as the row `follower_ff_hot_low` of `signoff/eurus_crossing.toml`, which CI runs on the
-extracted core. The
-power-down current is largest at ff_hot_low (0.41 uA against the 1 uA row), because leakage is
-highest at fast and hot. The loop margins here are lower on the extracted core of the sign-off run,
-where the least is 59.6 degrees at ff_cold with 20 pF.
+Every block works at every crossing. The follower first missed its 6 % at ff_hot_low (6.47 %), where
+its input pair ran near triode at the low end of the range. The pair's n-well is now lifted to VDD in
+follower mode, which gives 4.61 % (see the design notes). That case is kept as the row
+`follower_ff_hot_low` of `signoff/eurus_crossing.toml`, which CI runs on the extracted core. The
+`pd_current` figures are the analog part alone, from before the sequencer was added, counting VDD,
+VDDO and IBIAS. The whole driver misses the 1 uA row at ff_hot_low, as at ff, 1.32 V, 85 C, with CLK
+at 20 MHz and with CLK stopped (`signoff/pending`). The loop margins here are lower on the extracted
+core of the sign-off run, where the least is 59.6 degrees at ff_cold with 20 pF.

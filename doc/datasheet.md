@@ -341,8 +341,9 @@ ratio of Mn and Mp to their diodes and replica copy is a count of identical fing
   1 uA row (VDD 1.315, VDDO 0.119, VSSO 0.314 and IBIAS 0.062 uA, `pd_current` in
   `signoff/eurus_crossing.toml`, extracted core). About 1.06 uA of it is the sequencer's leakage,
   0.6 uA of that the clock gate's clock input. Three cuts of the sequencer's cells did not bring it
-  below the row (design notes, "Power-down current at ff, 1.32 V, 85 C"). Stop CLK in power-down
-  where this matters.
+  below the row (design notes, "Power-down current at ff, 1.32 V, 85 C"). At ff, 85 C the row is
+  missed at 1.14 V as well, and at both supplies stopping CLK does not bring the current below 1 uA.
+  Elsewhere, stop CLK in power-down where this matters.
 - The supply rejection at 1 MHz with VDD and VDDO together is 47.5 dB at ss_cold, against a design
   target of 60 dB (`psrr`, extracted core).
 - The core measures 226 by 170 um, over the 150 by 150 um budget of the plan.
