@@ -41,7 +41,7 @@ Every block works at every crossing. The follower first missed its 6 % at ff_hot
 its input pair ran near triode at the low end of the range. The pair's n-well is now lifted to VDD in
 follower mode, which gives 4.61 % (see the design notes). That case is kept as the row
 `follower_ff_hot_low` of `signoff/eurus_crossing.toml`, which CI runs on the extracted core. The
-`pd_current` figures are the analog part alone, from before the sequencer was added, counting VDD,
-VDDO and IBIAS. The whole driver misses the 1 uA row at ff_hot_low, as at ff, 1.32 V, 85 C, with CLK
-at 20 MHz and with CLK stopped (`signoff/pending`). The loop margins here are lower on the extracted
-core of the sign-off run, where the least is 59.6 degrees at ff_cold with 20 pF.
+`pd_current` figures predate the sequencer's gates in that bench. The whole driver misses the 1 uA
+row at ff_hot_low, as at ff, 1.32 V, 85 C, with CLK at 20 MHz and with CLK stopped
+(`signoff/pending`). The loop margins here are lower on the extracted core of the sign-off run, where
+the least is 59.6 degrees at ff_cold with 20 pF.
